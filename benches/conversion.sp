@@ -1,0 +1,60 @@
+conversion bench: one conversion of 27.3 uA
+* ===========================================================================
+* conversion.sp  whole converter, one conversion of 27.3 uA
+* ===========================================================================
+
+.include ../netlist/firm_halver.spice
+.include ../netlist/sequencer_cosim.spice
+
+* cosimulated sequencer, clock-to-Q as at the slow corner
+.model sequencer_rtl d_cosim simulation="$ROOT/build/sequencer/sequencer.so"
++ delay=400p
+
+.param iin   = 27.3u
+.param iref  = 40u
+
+* ---------------------------------------------------------------------------
+* Supplies and references
+* ---------------------------------------------------------------------------
+
+vdd   vdd   0  {vdd}
+iref  0     iref_pin  {iref}
+rref  iref_pin 0  100meg
+
+* photodiode: current into IN, 2 pF junction
+iin   0     in_pin    {iin}
+cpd   in_pin 0  2p
+
+* ---------------------------------------------------------------------------
+* Clock, reset and start
+* ---------------------------------------------------------------------------
+
+vclk   clk_src   0  pulse(0 {vdd} 100n 200p 200p 49.8n 100n)
+rclk   clk_src   clk  50
+vrst   rst_src   0  pwl(0 0 150n 0 150.2n {vdd})
+rrst   rst_src   rst_n  50
+vstart start_src 0  pwl(0 0 250n 0 250.2n {vdd} 350n {vdd} 350.2n 0)
+rstart start_src start  50
+
+* ---------------------------------------------------------------------------
+* Converter
+* ---------------------------------------------------------------------------
+
+xdut vdd 0 in_pin iref_pin clk rst_n start
++ code0 code1 code2 code3 code4 code5 code6 code7 valid firm_halver
+
+.option num_threads=1
+.save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdd)
+.save v(clk) v(xdut.n1_c) v(xdut.n23_c) v(xdut.p4_c) v(xdut.pr_c) v(xdut.mr_c) v(xdut.az)
+.save v(xdut.s_n1) v(xdut.s_n23) v(xdut.s_p4) v(xdut.s_pr) v(xdut.s_mr) v(xdut.s_mri_c) v(xdut.az_e)
+
+.control
+tran 0.2n 8.8u
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata waves.txt v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
++ i(vdd) v(xdut.n1_c) v(xdut.n23_c) v(xdut.p4_c) v(xdut.pr_c) v(xdut.mr_c) v(xdut.az)
++ v(xdut.s_n1) v(xdut.s_n23) v(xdut.s_p4) v(xdut.s_pr) v(xdut.s_mr) v(xdut.s_mri_c) v(xdut.az_e)
+.endc
+.end

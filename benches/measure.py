@@ -1,0 +1,265 @@
+#!/usr/bin/env python3
+# ===========================================================================
+# measure.py  code readout and timing figures of converter benches
+# ===========================================================================
+"""Reads the waveform table that a converter bench writes with wrdata
+(set wr_singlescale, set wr_vecnames) and prints its figures."""
+
+import argparse
+import bisect
+import math
+import os
+import sys
+
+PERIOD = 100e-9
+LSB_PER_AMP = 256 / 40e-6
+RECLOSE_WINDOW = 5e-9
+
+# phase-gated drives and the enables whose end closes their transfer
+GATED_DRIVES = {
+    "n1_c":  ["s_n1"],
+    "n23_c": ["s_n23"],
+    "p4_c":  ["s_p4"],
+    "pr_c":  ["s_pr"],
+    "mr_c":  ["s_mr", "s_mri_c"],
+    "az":    ["az_e"],
+}
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Waveform table
+# ---------------------------------------------------------------------------
+
+def read_table(path):
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            if not header or header[0] != "time":
+                raise MeasureError(f"{path}: no header line starting with 'time'")
+            names = [_short_name(name) for name in header]
+            columns = {name: [] for name in names}
+            for number, line in enumerate(handle, start=2):
+                fields = line.split()
+                if not fields:
+                    continue
+                if len(fields) != len(names):
+                    raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+                try:
+                    values = [float(field) for field in fields]
+                except ValueError:
+                    raise MeasureError(f"{path}:{number}: not a number") from None
+                for name, value in zip(names, values):
+                    columns[name].append(value)
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    if len(columns["time"]) < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+    return columns
+
+
+def _short_name(name):
+    # v(xdut.n1_c) -> n1_c, i(vdd) -> i_vdd
+    name = name.lower()
+    if name.startswith("i(") and name.endswith(")"):
+        return "i_" + name[2:-1]
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name.split(".")[-1]
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"vector {name} is missing from the table")
+    return table[name]
+
+
+# ---------------------------------------------------------------------------
+# Crossings and sampling
+# ---------------------------------------------------------------------------
+
+def crossings(time, values, level, direction):
+    """Interpolated times where values cross level; direction +1 rising, -1 falling."""
+    found = []
+    for index in range(1, len(values)):
+        before, after = values[index - 1] - level, values[index] - level
+        if direction > 0 and before < 0 <= after or direction < 0 and before >= 0 > after:
+            share = before / (before - after)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def sample(time, values, at):
+    if at < time[0] or at > time[-1]:
+        raise MeasureError(f"sample at {at:.4g} s lies outside the run")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= at:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    share = 0.0 if span == 0 else (at - time[low]) / span
+    return values[low] + share * (values[high] - values[low])
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def codes(table, vdd):
+    """CODE read in the middle of every VALID strobe, with the strobe times."""
+    time = column(table, "time")
+    bits = [column(table, f"code{bit}") for bit in range(8)]
+    strobes = crossings(time, column(table, "valid"), vdd / 2, +1)
+    results = []
+    for start in strobes:
+        at = start + PERIOD / 2
+        value = 0
+        for bit in range(8):
+            if sample(time, bits[bit], at) > vdd / 2:
+                value |= 1 << bit
+        results.append((start, value))
+    return results
+
+
+def ideal_code(current):
+    return current * LSB_PER_AMP
+
+
+def supply_current(table, strobe, vdd):
+    """Average supply current over the 80 cycles whose code VALID carries."""
+    time = column(table, "time")
+    edges = [edge for edge in crossings(time, column(table, "clk"), vdd / 2, +1) if edge <= strobe]
+    if not edges:
+        raise MeasureError("no clock edge before the strobe")
+    end = edges[-1] - PERIOD
+    start = end - 80 * PERIOD
+    if start < time[0]:
+        raise MeasureError("the conversion starts before the run")
+    current = [-value for value in column(table, "i_vdd")]
+    total = 0.0
+    for index in range(1, len(time)):
+        left, right = max(time[index - 1], start), min(time[index], end)
+        if right <= left:
+            continue
+        middle = (left + right) / 2
+        total += sample(time, current, middle) * (right - left)
+    return total / (end - start)
+
+
+def reclose(table, vdd):
+    """Latest time after the edge that ends a transfer at which its gated drive is still high."""
+    time = column(table, "time")
+    clock_edges = crossings(time, column(table, "clk"), vdd / 2, +1)
+    worst = 0.0
+    for drive, enables in GATED_DRIVES.items():
+        level = column(table, drive)
+        for enable in enables:
+            for fall in crossings(time, column(table, enable), vdd / 2, -1):
+                before = [edge for edge in clock_edges if edge <= fall]
+                if not before:
+                    continue
+                edge = before[-1]
+                first = bisect.bisect_right(time, edge)
+                last = bisect.bisect_right(time, edge + RECLOSE_WINDOW)
+                for index in range(first, last):
+                    if level[index] > vdd / 2:
+                        worst = max(worst, time[index] - edge)
+    return worst
+
+
+def cycle_0_levels(table, strobe_times, vdd, node):
+    """Largest |V(node) - V(VE)| at the start of each conversion whose code was strobed."""
+    time = column(table, "time")
+    edges = crossings(time, column(table, "clk"), vdd / 2, +1)
+    worst = 0.0
+    for strobe in strobe_times:
+        before = [edge for edge in edges if edge <= strobe]
+        if not before:
+            raise MeasureError("no clock edge before the strobe")
+        start = before[-1] - 81 * PERIOD
+        difference = sample(time, column(table, node), start) - sample(time, column(table, "ve"), start)
+        if abs(difference) > abs(worst):
+            worst = difference
+    return worst
+
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+
+def figures(bench, table, vdd, inputs):
+    found = codes(table, vdd)
+    if len(found) < len(inputs):
+        raise MeasureError(f"{len(found)} VALID strobes, expected {len(inputs)}")
+    found = found[:len(inputs)]
+    errors = [code - ideal_code(current) for (_, code), current in zip(found, inputs)]
+    result = {}
+
+    if bench == "conversion":
+        result["code"] = found[0][1]
+        result["code_error_lsb"] = errors[0]
+        result["idd_ua"] = supply_current(table, found[0][0], vdd) * 1e6
+        result["reclose_ns"] = reclose(table, vdd) * 1e9
+
+    elif bench == "transfer":
+        for current, (_, code), error in zip(inputs, found, errors):
+            text = f"{current * 1e6:g}"
+            tag = text.replace(".", "u") if "." in text else text + "u"
+            result[f"code_{tag}"] = code
+            result[f"error_{tag}_lsb"] = error
+        result["worst_error_lsb"] = max(abs(error) for error in errors)
+
+    elif bench == "range_ends":
+        result["zero_code"] = found[0][1]
+        result["zero_error_lsb"] = errors[0]
+        result["full_code"] = found[1][1]
+        result["full_error_lsb"] = errors[1]
+        result["valid_gap_cycles"] = (found[1][0] - found[0][0]) / PERIOD
+        result["in_ve_mv"] = cycle_0_levels(table, [strobe for strobe, _ in found], vdd, "in_pin") * 1e3
+
+    elif bench == "supply_step":
+        result["code_plain"] = found[0][1]
+        result["code_stepped"] = found[1][1]
+        result["code_shift_lsb"] = found[1][1] - found[0][1]
+
+    else:
+        raise MeasureError(f"unknown bench {bench}")
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures of a converter bench")
+    parser.add_argument("bench", choices=["conversion", "transfer", "range_ends", "supply_step"])
+    parser.add_argument("--table", help="wrdata table (default: $SIGNOFF_DIR/waves.txt)")
+    parser.add_argument("--vdd", type=float, help="supply (default: $SIGNOFF_VDD)")
+    parser.add_argument("--inputs", required=True, help="input currents in uA, comma-separated, in conversion order")
+    arguments = parser.parse_args(argv)
+
+    try:
+        table_path = arguments.table or os.path.join(os.environ["SIGNOFF_DIR"], "waves.txt")
+        vdd = arguments.vdd if arguments.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+        inputs = [float(text) * 1e-6 for text in arguments.inputs.split(",")]
+        result = figures(arguments.bench, read_table(table_path), vdd, inputs)
+    except KeyError as error:
+        print(f"measure: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    except (MeasureError, ValueError) as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in result.items():
+        if isinstance(value, float) and not math.isfinite(value):
+            print(f"measure: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,55 @@
+range_ends bench: 0 uA then 39.8 uA back to back
+* ===========================================================================
+* range_ends.sp  whole converter at both ends of the range
+* ===========================================================================
+
+.include ../netlist/firm_halver.spice
+.include ../netlist/sequencer_cosim.spice
+
+* cosimulated sequencer, clock-to-Q as at the slow corner
+.model sequencer_rtl d_cosim simulation="$ROOT/build/sequencer/sequencer.so"
++ delay=400p
+
+.param iref = 40u
+
+* ---------------------------------------------------------------------------
+* Supplies and references
+* ---------------------------------------------------------------------------
+
+vdd   vdd   0  {vdd}
+iref  0     iref_pin  {iref}
+rref  iref_pin 0  100meg
+
+* ---------------------------------------------------------------------------
+* Photodiode, clock, reset and start
+* ---------------------------------------------------------------------------
+
+* photodiode: dark, then 39.8 uA from halfway through the first conversion
+iin   0     in_pin    pwl(0 0 4300n 0 4310n 39.8u)
+cpd   in_pin 0  2p
+
+vstart start_src 0  pwl(0 0 250n 0 250.2n {vdd} 12300n {vdd} 12300.2n 0)
+rstart start_src start  50
+vclk   clk_src   0  pulse(0 {vdd} 100n 200p 200p 49.8n 100n)
+rclk   clk_src   clk  50
+vrst   rst_src   0  pwl(0 0 150n 0 150.2n {vdd})
+rrst   rst_src   rst_n  50
+
+* ---------------------------------------------------------------------------
+* Converter
+* ---------------------------------------------------------------------------
+
+xdut vdd 0 in_pin iref_pin clk rst_n start
++ code0 code1 code2 code3 code4 code5 code6 code7 valid firm_halver
+
+.option num_threads=1
+.save v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(xdut.ve) v(in_pin)
+
+.control
+tran 0.2n 16.60u
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata waves.txt v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(xdut.ve) v(in_pin)
+.endc
+.end

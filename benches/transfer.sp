@@ -1,0 +1,56 @@
+transfer bench: six conversions across the range at tt
+* ===========================================================================
+* transfer.sp  whole converter, six inputs back to back
+* ===========================================================================
+
+.include ../netlist/firm_halver.spice
+.include ../netlist/sequencer_cosim.spice
+
+* cosimulated sequencer, clock-to-Q as at the slow corner
+.model sequencer_rtl d_cosim simulation="$ROOT/build/sequencer/sequencer.so"
++ delay=400p
+
+.param iref = 40u
+
+* ---------------------------------------------------------------------------
+* Supplies and references
+* ---------------------------------------------------------------------------
+
+vdd   vdd   0  {vdd}
+iref  0     iref_pin  {iref}
+rref  iref_pin 0  100meg
+
+* ---------------------------------------------------------------------------
+* Photodiode, clock, reset and start
+* ---------------------------------------------------------------------------
+
+* photodiode: six currents into IN, each changed halfway through the conversion before its own
+iin   0     in_pin    pwl(0 0.1u 4300n 0.1u 4310n 4.95u 12300n 4.95u 12310n 10.05u 20300n 10.05u 20310n 19.9u 28300n 19.9u 28310n 20.1u 36300n 20.1u 36310n 39.8u)
+cpd   in_pin 0  2p
+
+* start held high until the last conversion has begun
+vstart start_src 0  pwl(0 0 250n 0 250.2n {vdd} 44300n {vdd} 44300.2n 0)
+rstart start_src start  50
+vclk   clk_src   0  pulse(0 {vdd} 100n 200p 200p 49.8n 100n)
+rclk   clk_src   clk  50
+vrst   rst_src   0  pwl(0 0 150n 0 150.2n {vdd})
+rrst   rst_src   rst_n  50
+
+* ---------------------------------------------------------------------------
+* Converter
+* ---------------------------------------------------------------------------
+
+xdut vdd 0 in_pin iref_pin clk rst_n start
++ code0 code1 code2 code3 code4 code5 code6 code7 valid firm_halver
+
+.option num_threads=1
+.save v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+
+.control
+tran 0.2n 48.60u
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata waves.txt v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+.endc
+.end

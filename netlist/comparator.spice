@@ -1,0 +1,64 @@
+* ===========================================================================
+* comparator.spice  auto-zeroed push-pull current comparator
+* ===========================================================================
+
+.subckt comparator CB CMPO VREFP VBN az az_n cl cl_n VDD VSS
+
+* VE clamp replica
+* The replica runs at four times J, and only while the clamp is closed, so
+* that it pulls the bus in from either rail within bit-cycle 4.
+XMcp  ve   ve   VDD  VDD  sg13_lv_pmos w=3u   l=2u   ng=1  $ four fine PMOS at 4J, so VE matches the cells
+XMcq  ve   ve   VDD  VDD  sg13_lv_pmos w=3u   l=2u   ng=1  $ four fine PMOS at 4J
+XMcr  ve   ve   VDD  VDD  sg13_lv_pmos w=3u   l=2u   ng=1  $ four fine PMOS at 4J
+XMcs  ve   ve   VDD  VDD  sg13_lv_pmos w=3u   l=2u   ng=1  $ four fine PMOS at 4J
+XMcn  ve   sg   VSS  VSS  sg13_lv_nmos w=2u   l=2u   ng=1  $ four copies of the VBN diode, sink 4J
+XMco  ve   sg   VSS  VSS  sg13_lv_nmos w=2u   l=2u   ng=1  $ four copies of the VBN diode
+XMct  ve   sg   VSS  VSS  sg13_lv_nmos w=2u   l=2u   ng=1  $ four copies of the VBN diode
+XMcu  ve   sg   VSS  VSS  sg13_lv_nmos w=2u   l=2u   ng=1  $ four copies of the VBN diode
+XMgn  sg   cl   VBN  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 $ passes VBN to the sink gate
+XMgp  sg   cl_n VBN  VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 $ passes VBN at the slow corner too
+XMgo  sg   cl_n VSS  VSS  sg13_lv_nmos w=0.3u l=1u   ng=1  $ weak, turns the sink off after the bus clamp opens
+
+* Bus clamp
+XMsn  CB   cl   ve   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 $ conducts at every VE, small for low injection
+XMsp  CB   cl_n ve   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 $ cancels the NMOS gate feedthrough
+
+* Replica bus
+* The replica bus is clamped and released with CB and then holds, so that a
+* supply step before or after the release reaches both stages alike.
+XMdn  rb   cl   ve   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 $ same as the bus clamp
+XMdp  rb   cl_n ve   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 $ same as the bus clamp
+XCrb  rb   VSS  cap_cmim w=26u l=26u                         $ 1 pF, matches the bus so that clamp kicks cancel
+
+* Coupling capacitors
+XCcm  mi   CB   cap_cmim w=10u l=10u                         $ 150 fF, bottom plate on the bus
+XCcr  ri   rb   cap_cmim w=10u l=10u                         $ matches the main coupling capacitor
+
+* Main push-pull stage
+XMmn  mo   mi   VSS  VSS  sg13_lv_nmos w=0.5u l=1u   ng=1  $ long for gain and low crowbar current
+XMmp  mo   mi   VDD  VDD  sg13_lv_pmos w=1.5u l=1u   ng=1  $ trip point near mid-supply
+XMan  mi   az   mo   VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 $ auto-zero switch
+XMap  mi   az_n mo   VDD  sg13_lv_pmos w=0.3u l=0.13u ng=1 $ auto-zero switch
+
+* Replica push-pull stage
+XMrn  ro   ri   VSS  VSS  sg13_lv_nmos w=0.5u l=1u   ng=1  $ same as the main stage
+XMrp  ro   ri   VDD  VDD  sg13_lv_pmos w=1.5u l=1u   ng=1  $ same as the main stage
+XMbn  ri   az   ro   VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 $ same as the main switch
+XMbp  ri   az_n ro   VDD  sg13_lv_pmos w=0.3u l=0.13u ng=1 $ same as the main switch
+
+* Difference stage
+XM2a  na   mo   VSS  VSS  sg13_lv_nmos w=0.5u l=1u   ng=1  $ copy of the push-pull NMOS
+XM2b  n2   ro   VSS  VSS  sg13_lv_nmos w=0.5u l=1u   ng=1  $ copy of the push-pull NMOS
+XM2c  na   na   VDD  VDD  sg13_lv_pmos w=1u   l=0.5u ng=1  $ mirror diode
+XM2d  n2   na   VDD  VDD  sg13_lv_pmos w=1u   l=0.5u ng=1  $ mirror output
+
+* Gain stage
+XM3p  n3   n2   VDD  VDD  sg13_lv_pmos w=1u   l=0.5u ng=1  $ copy of the mirror, trips at its balance
+XM3a  n3   mo   VSS  VSS  sg13_lv_nmos w=0.25u l=1u  ng=1  $ half sink on each stage output
+XM3b  n3   ro   VSS  VSS  sg13_lv_nmos w=0.25u l=1u  ng=1  $ loads both stages equally
+
+* Output inverter
+XM4n  CMPO n3   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ full-swing output
+XM4p  CMPO n3   VDD  VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 $ full-swing output
+
+.ends comparator

@@ -1,0 +1,169 @@
+* ===========================================================================
+* drivers.spice  phase generator and complementary switch drives
+* ===========================================================================
+
+* Every drive output is loaded by about 20 fF of switch gates and 10 fF of
+* wire, and its last two inverters are sized for that 30 fF.
+
+* ---------------------------------------------------------------------------
+* Drive stage
+* ---------------------------------------------------------------------------
+
+.subckt drivers_buffer a q q_n VDD VSS
+XMn1  q_n  a    VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ about 150 ps into 30 fF at tt
+XMp1  q_n  a    VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ twice the NMOS for equal edges
+XMn2  q    q_n  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ same load as q_n
+XMp2  q    q_n  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ twice the NMOS for equal edges
+.ends drivers_buffer
+
+* ---------------------------------------------------------------------------
+* Phase-gated drive
+* ---------------------------------------------------------------------------
+
+.subckt drivers_gated en phase q q_n VDD VSS
+XMn1  nb   phase m    VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ phase next to the output, it arrives last
+XMn2  m    en   VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ stacked, twice a single NMOS
+XMp1  nb   phase VDD VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ one stage input load only
+XMp2  nb   en   VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ one stage input load only
+XMn3  q    nb   VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ 30 fF output
+XMp3  q    nb   VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ twice the NMOS for equal edges
+XMn4  q_n  q    VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ 30 fF output
+XMp4  q_n  q    VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ twice the NMOS for equal edges
+.ends drivers_gated
+
+* Either of two enables, each with its own phase
+.subckt drivers_gated_or en_a phase_a en_b phase_b q q_n VDD VSS
+XMn1  nb   phase_a ma VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ stacked, twice a single NMOS
+XMn2  ma   en_a VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ stacked, twice a single NMOS
+XMn3  nb   phase_b mb VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ stacked, twice a single NMOS
+XMn4  mb   en_b VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ stacked, twice a single NMOS
+XMp1  mp   en_a VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u ng=1  $ stacked PMOS, twice the single width
+XMp2  mp   phase_a VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1  $ stacked PMOS
+XMp3  nb   en_b mp   VDD  sg13_lv_pmos w=1.2u  l=0.13u ng=1  $ stacked PMOS
+XMp4  nb   phase_b mp VDD sg13_lv_pmos w=1.2u  l=0.13u ng=1  $ stacked PMOS
+XMn5  q    nb   VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ 30 fF output
+XMp5  q    nb   VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ twice the NMOS for equal edges
+XMn6  q_n  q    VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ 30 fF output
+XMp6  q_n  q    VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ twice the NMOS for equal edges
+.ends drivers_gated_or
+
+* ---------------------------------------------------------------------------
+* Release-delayed drive
+* ---------------------------------------------------------------------------
+
+* The capacitor is discharged at once when the enable rises and recharged
+* through the poly resistor when it falls, so the drive closes at once and
+* opens after about 0.7 RC. Resistor and capacitor vary far less over the
+* corners than a starved transistor would.
+.subckt drivers_release a q q_n VDD VSS
+XMp   p    a    VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ a few kohm, small beside the resistor
+XR    p    x    VSS  rppd w=0.5u l=68u                        $ 35 kohm, sets the release delay
+XMn   x    a    VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ empties the capacitor within 0.2 ns
+XC    x    VSS  cap_cmim w=8u l=8u                            $ 96 fF, with the resistor 0.7 RC near 3 ns
+XMn1  y    x    VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ small, limits crowbar current on the ramp
+XMp1  y    x    VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ trips near mid-supply
+Xout  y    q    q_n  VDD  VSS  drivers_buffer
+.ends drivers_release
+
+* ---------------------------------------------------------------------------
+* Phase generator
+* ---------------------------------------------------------------------------
+
+* phi follows a, its rise delayed by the RC of x and its fall prompt,
+* because a reaches the NAND directly
+.subckt drivers_phase a a_n phi phi_b VDD VSS
+XMp   p    a_n  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ a few kohm, small beside the resistor
+XR    p    x    VSS  rppd w=0.5u l=44u                        $ 23 kohm, sets the dead time
+XMn   x    a_n  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ resets x within the other phase
+XC    x    VSS  cap_cmim w=6u l=6u                            $ 54 fF
+XMn1  s1   x    VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ small, limits crowbar current on the ramp
+XMp1  s1   x    VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ trips near mid-supply
+XMn2  s2   s1   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ squares the delayed edge
+XMp2  s2   s1   VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ twice the NMOS
+XMn3  phi_b s2  m    VSS  sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ stacked, drives the phase inverter and either-NAND
+XMn4  m    a    VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ stacked
+XMp3  phi_b s2  VDD  VDD  sg13_lv_pmos w=0.8u  l=0.13u ng=1  $ pulls up at the prompt edge
+XMp4  phi_b a   VDD  VDD  sg13_lv_pmos w=0.8u  l=0.13u ng=1  $ the prompt edge
+XMn5  phi  phi_b VSS VSS  sg13_lv_nmos w=1u    l=0.13u ng=1  $ six gate inputs and wire, about 25 fF
+XMp5  phi  phi_b VDD VDD  sg13_lv_pmos w=2u    l=0.13u ng=1  $ twice the NMOS
+.ends drivers_phase
+
+* ---------------------------------------------------------------------------
+* Drivers
+* ---------------------------------------------------------------------------
+
+.subckt drivers CLK
++ s_n1 s_n23 s_p4 s_pr s_mr s_mri_c s_mri_f
++ d_n1 d_n2 d_n3 d_p4 d_pr d_iref c_mr c_pr c_p4 i_mr az_e
++ k_n1 k_n2 k_n3 k_p4 k_pr k_mr k_in k_db
++ iref_d iref_d_n iref_b iref_b_n trk trk_n
++ mr_c mr_c_n mr_f mr_f_n mr_in mr_in_n mr_cb mr_cb_n mr_k mr_k_n in_k in_k_n
++ n1_c n1_c_n n1_f n1_f_n n23_c n23_c_n n23_f n23_f_n
++ p4_c p4_c_n p4_f p4_f_n pr_c pr_c_n pr_f pr_f_n
++ n1_d n1_d_n n2_d n2_d_n n3_d n3_d_n p4_d p4_d_n pr_d pr_d_n
++ pr_cb pr_cb_n p4_cb p4_cb_n
++ n1_k n1_k_n n2_k n2_k_n n3_k n3_k_n p4_k p4_k_n pr_k pr_k_n db_k db_k_n
++ az az_n cl cl_n
++ VDD VSS
+
+* Clock and phases
+XMn1  clk_n CLK  VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ two phase generators, about 15 fF
+XMp1  clk_n CLK  VDD  VDD  sg13_lv_pmos w=1.6u  l=0.13u ng=1  $ twice the NMOS
+XMn2  clk_p clk_n VSS VSS  sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ two phase generators, about 15 fF
+XMp2  clk_p clk_n VDD VDD  sg13_lv_pmos w=1.6u  l=0.13u ng=1  $ twice the NMOS
+Xphase1  clk_p clk_n phi1 phi1_b VDD VSS drivers_phase
+Xphase2  clk_n clk_p phi2 phi2_b VDD VSS drivers_phase
+
+* either = phi1 or phi2
+XMn3  either phi1_b m_either VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 $ stacked, three gate inputs and wire
+XMn4  m_either phi2_b VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 $ stacked
+XMp3  either phi1_b VDD VDD  sg13_lv_pmos w=0.8u  l=0.13u ng=1 $ one device pulls up
+XMp4  either phi2_b VDD VDD  sg13_lv_pmos w=0.8u  l=0.13u ng=1 $ one device pulls up
+
+* Coarse and fine drives
+Xn1_c   s_n1   phi1  n1_c   n1_c_n   VDD VSS drivers_gated
+Xn23_c  s_n23  phi1  n23_c  n23_c_n  VDD VSS drivers_gated
+Xp4_c   s_p4   phi1  p4_c   p4_c_n   VDD VSS drivers_gated
+Xpr_c   s_pr   phi1  pr_c   pr_c_n   VDD VSS drivers_gated
+Xn1_f   s_n1   phi2  n1_f   n1_f_n   VDD VSS drivers_gated
+Xn23_f  s_n23  phi2  n23_f  n23_f_n  VDD VSS drivers_gated
+Xp4_f   s_p4   phi2  p4_f   p4_f_n   VDD VSS drivers_gated
+Xpr_f   s_pr   phi2  pr_f   pr_f_n   VDD VSS drivers_gated
+Xmr_c   s_mri_c either s_mr phi1 mr_c mr_c_n VDD VSS drivers_gated_or
+Xmr_f   s_mri_f either s_mr phi2 mr_f mr_f_n VDD VSS drivers_gated_or
+
+* Connection drives
+Xn1_d   d_n1   n1_d   n1_d_n   VDD VSS drivers_release
+Xn2_d   d_n2   n2_d   n2_d_n   VDD VSS drivers_release
+Xn3_d   d_n3   n3_d   n3_d_n   VDD VSS drivers_release
+Xp4_d   d_p4   p4_d   p4_d_n   VDD VSS drivers_release
+Xpr_d   d_pr   pr_d   pr_d_n   VDD VSS drivers_release
+Xmr_cb  c_mr   mr_cb  mr_cb_n  VDD VSS drivers_release
+Xpr_cb  c_pr   pr_cb  pr_cb_n  VDD VSS drivers_release
+Xp4_cb  c_p4   p4_cb  p4_cb_n  VDD VSS drivers_release
+Xmr_in  i_mr   mr_in  mr_in_n  VDD VSS drivers_release
+
+* IREF steering
+* trk is the complement of iref_d, so the bias stops tracking as soon as
+* IREF leaves it and tracks again once iref_d has released.
+XMn5  d_iref_n d_iref VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ one release input
+XMp5  d_iref_n d_iref VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
+Xiref_d d_iref   iref_d iref_d_n VDD VSS drivers_release
+Xiref_b d_iref_n iref_b iref_b_n VDD VSS drivers_release
+Xtrk    iref_d_n trk    trk_n    VDD VSS drivers_buffer
+
+* Park drives
+Xn1_k   k_n1   n1_k   n1_k_n   VDD VSS drivers_buffer
+Xn2_k   k_n2   n2_k   n2_k_n   VDD VSS drivers_buffer
+Xn3_k   k_n3   n3_k   n3_k_n   VDD VSS drivers_buffer
+Xp4_k   k_p4   p4_k   p4_k_n   VDD VSS drivers_buffer
+Xpr_k   k_pr   pr_k   pr_k_n   VDD VSS drivers_buffer
+Xmr_k   k_mr   mr_k   mr_k_n   VDD VSS drivers_buffer
+Xin_k   k_in   in_k   in_k_n   VDD VSS drivers_buffer
+Xdb_k   k_db   db_k   db_k_n   VDD VSS drivers_buffer
+
+* Comparator
+Xaz     az_e   either az     az_n     VDD VSS drivers_gated
+Xcl     az_e   cl     cl_n   VDD VSS drivers_release
+
+.ends drivers
