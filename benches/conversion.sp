@@ -18,12 +18,16 @@ conversion bench: one conversion of 27.3 uA
 * ---------------------------------------------------------------------------
 
 vdd   vdd   0  {vdd}
-iref  0     iref_pin  {iref}
-rref  iref_pin 0  100meg
+* reference: a current source with 1.2 V of compliance
+vrsup rsup  0  1.2
+iref  rsup  iref_pin  {iref}
+dref  iref_pin rsup  dbench
 
-* photodiode: current into IN, 2 pF junction
-iin   0     in_pin    {iin}
+* photodiode: cathode at 1.2 V, current into IN, 2 pF junction
+iin   pdk   in_pin    {iin}
 cpd   in_pin 0  2p
+dpd   in_pin pdk  dbench
+vpdk  pdk   0  1.2
 
 * ---------------------------------------------------------------------------
 * Clock, reset and start
@@ -43,13 +47,16 @@ rstart start_src start  50
 xdut vdd 0 in_pin iref_pin clk rst_n start
 + code0 code1 code2 code3 code4 code5 code6 code7 valid firm_halver
 
+.model dbench d(is=1e-15 n=1)
 .option num_threads=1
 .save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdd)
 .save v(clk) v(xdut.n1_c) v(xdut.n23_c) v(xdut.p4_c) v(xdut.pr_c) v(xdut.mr_c) v(xdut.az)
 .save v(xdut.s_n1) v(xdut.s_n23) v(xdut.s_p4) v(xdut.s_pr) v(xdut.s_mr) v(xdut.s_mri_c) v(xdut.az_e)
 
 .control
-tran 0.2n 8.8u
+* Start from zero with reset held, because hold capacitors behind open
+* switches leave the operating point without a unique solution.
+tran 1n 8.8u uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -153,7 +153,9 @@ def supply_current(table, strobe, vdd):
 
 
 def reclose(table, vdd):
-    """Latest time after the edge that ends a transfer at which its gated drive is still high."""
+    """Latest time after the edge that ends a transfer at which its gated drive closes again.
+
+    A drive still opening just after the edge is not a re-close; a rise once it is open is."""
     time = column(table, "time")
     clock_edges = crossings(time, column(table, "clk"), vdd / 2, +1)
     worst = 0.0
@@ -167,8 +169,11 @@ def reclose(table, vdd):
                 edge = before[-1]
                 first = bisect.bisect_right(time, edge)
                 last = bisect.bisect_right(time, edge + RECLOSE_WINDOW)
+                opened = False
                 for index in range(first, last):
-                    if level[index] > vdd / 2:
+                    if level[index] <= vdd / 2:
+                        opened = True
+                    elif opened:
                         worst = max(worst, time[index] - edge)
     return worst
 

@@ -17,16 +17,20 @@ range_ends bench: 0 uA then 39.8 uA back to back
 * ---------------------------------------------------------------------------
 
 vdd   vdd   0  {vdd}
-iref  0     iref_pin  {iref}
-rref  iref_pin 0  100meg
+* reference: a current source with 1.2 V of compliance
+vrsup rsup  0  1.2
+iref  rsup  iref_pin  {iref}
+dref  iref_pin rsup  dbench
 
 * ---------------------------------------------------------------------------
 * Photodiode, clock, reset and start
 * ---------------------------------------------------------------------------
 
 * photodiode: dark, then 39.8 uA from halfway through the first conversion
-iin   0     in_pin    pwl(0 0 4300n 0 4310n 39.8u)
+iin   pdk   in_pin    pwl(0 0 4300n 0 4310n 39.8u)
 cpd   in_pin 0  2p
+dpd   in_pin pdk  dbench
+vpdk  pdk   0  1.2
 
 vstart start_src 0  pwl(0 0 250n 0 250.2n {vdd} 12300n {vdd} 12300.2n 0)
 rstart start_src start  50
@@ -42,11 +46,14 @@ rrst   rst_src   rst_n  50
 xdut vdd 0 in_pin iref_pin clk rst_n start
 + code0 code1 code2 code3 code4 code5 code6 code7 valid firm_halver
 
+.model dbench d(is=1e-15 n=1)
 .option num_threads=1
 .save v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(xdut.ve) v(in_pin)
 
 .control
-tran 0.2n 16.60u
+* Start from zero with reset held, because hold capacitors behind open
+* switches leave the operating point without a unique solution.
+tran 1n 16.60u uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

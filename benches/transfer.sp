@@ -17,16 +17,20 @@ transfer bench: six conversions across the range at tt
 * ---------------------------------------------------------------------------
 
 vdd   vdd   0  {vdd}
-iref  0     iref_pin  {iref}
-rref  iref_pin 0  100meg
+* reference: a current source with 1.2 V of compliance
+vrsup rsup  0  1.2
+iref  rsup  iref_pin  {iref}
+dref  iref_pin rsup  dbench
 
 * ---------------------------------------------------------------------------
 * Photodiode, clock, reset and start
 * ---------------------------------------------------------------------------
 
 * photodiode: six currents into IN, each changed halfway through the conversion before its own
-iin   0     in_pin    pwl(0 0.1u 4300n 0.1u 4310n 4.95u 12300n 4.95u 12310n 10.05u 20300n 10.05u 20310n 19.9u 28300n 19.9u 28310n 20.1u 36300n 20.1u 36310n 39.8u)
+iin   pdk   in_pin    pwl(0 0.1u 4300n 0.1u 4310n 4.95u 12300n 4.95u 12310n 10.05u 20300n 10.05u 20310n 19.9u 28300n 19.9u 28310n 20.1u 36300n 20.1u 36310n 39.8u)
 cpd   in_pin 0  2p
+dpd   in_pin pdk  dbench
+vpdk  pdk   0  1.2
 
 * start held high until the last conversion has begun
 vstart start_src 0  pwl(0 0 250n 0 250.2n {vdd} 44300n {vdd} 44300.2n 0)
@@ -43,11 +47,14 @@ rrst   rst_src   rst_n  50
 xdut vdd 0 in_pin iref_pin clk rst_n start
 + code0 code1 code2 code3 code4 code5 code6 code7 valid firm_halver
 
+.model dbench d(is=1e-15 n=1)
 .option num_threads=1
 .save v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 
 .control
-tran 0.2n 48.60u
+* Start from zero with reset held, because hold capacitors behind open
+* switches leave the operating point without a unique solution.
+tran 1n 48.60u uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -109,7 +109,7 @@ def test_supply_step_shift_sign(tmp_path):
 # Re-closing drives
 # ---------------------------------------------------------------------------
 
-def gated_drives(glitch):
+def gated_drives(glitch, late_open=0.0):
     """n1_c high in the first half of cycle 3; its enable falls just after the edge ending it."""
     start = 100e-9 + 3 * PERIOD
     end = start + PERIOD
@@ -120,7 +120,9 @@ def gated_drives(glitch):
     def drive(moment):
         if start + 3e-9 <= moment < start + PERIOD / 2:
             return VDD
-        if glitch and end <= moment < end + glitch:
+        if glitch and end + 1e-9 <= moment < end + 1e-9 + glitch:
+            return VDD
+        if late_open and end <= moment < end + late_open:
             return VDD
         return 0.0
 
@@ -138,7 +140,12 @@ def test_reclose_absent(tmp_path):
 
 def test_reclose_found(tmp_path):
     path = make_table(tmp_path / "t.txt", [strobe_at(82)], [0], drives=gated_drives(2e-9))
-    assert measure.reclose(measure.read_table(path), VDD) == pytest.approx(2e-9, abs=1.1e-9)
+    assert measure.reclose(measure.read_table(path), VDD) == pytest.approx(3e-9, abs=1.1e-9)
+
+
+def test_late_opening_is_no_reclose(tmp_path):
+    path = make_table(tmp_path / "t.txt", [strobe_at(82)], [0], drives=gated_drives(0, late_open=2e-9))
+    assert measure.reclose(measure.read_table(path), VDD) == 0.0
 
 
 # ---------------------------------------------------------------------------
