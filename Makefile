@@ -6,12 +6,15 @@ NGSPICE       ?= ngspice
 NGSPICE_SHARE ?= /usr/local/share/ngspice
 IVERILOG      ?= iverilog
 VVP           ?= vvp
+PYTHON        ?= python3
+SIGNOFF       ?= signoff
+IIN           ?= 27.3u
 
 SEQUENCER_RTL = rtl/sequencer_cosim.sv rtl/sequencer.sv
 SEQUENCER_DIR = build/sequencer
 SHIM_DIR      = $(CURDIR)/$(SEQUENCER_DIR)/shim
 
-.PHONY: sequencer test-sequencer
+.PHONY: sequencer convert test test-python test-sequencer
 
 # ---------------------------------------------------------------------------
 # Cosimulated sequencer
@@ -37,8 +40,28 @@ $(SEQUENCER_DIR)/sequencer.so: $(SEQUENCER_RTL) Makefile
 	mv $(SEQUENCER_DIR)/.so $@
 
 # ---------------------------------------------------------------------------
+# One conversion at the typical corner
+# ---------------------------------------------------------------------------
+
+convert: sequencer
+	$(SIGNOFF) sim signoff/firm_halver.toml conversion --corner tt --at iin=$(IIN) \
+	    > build/convert.log 2>&1 || { cat build/convert.log; exit 1; }
+	@grep -h '^code = ' build/signoff/firm_halver.sim.conversion/spec/conversion/tt/post.log \
+	    || { cat build/convert.log; exit 1; }
+
+# ---------------------------------------------------------------------------
 # Tests
 # ---------------------------------------------------------------------------
+
+# The sign-off run comes last, because it takes most of the time. Its
+# verdict is the test result: SIGNOFF FAIL or ERROR exits non-zero.
+test: sequencer test-python test-sequencer
+	@echo "signoff/pending:"
+	@cat signoff/pending
+	$(SIGNOFF) run signoff/firm_halver.toml
+
+test-python:
+	$(PYTHON) -m pytest -q tests
 
 test-sequencer:
 	mkdir -p build/tests/sequencer

@@ -4,8 +4,6 @@ comparator testbench: delay, offset and bus level with MR and PR attached
 * ===========================================================================
 
 .option num_threads=1
-.lib cornerMOSlv.lib mos_tt
-.lib cornerCAP.lib cap_typ
 .include ../netlist/comparator.spice
 
 * ---------------------------------------------------------------------------
@@ -38,11 +36,11 @@ comparator testbench: delay, offset and bus level with MR and PR attached
 Vsup   vdd  0    PWL(0 {vdd} {t5} {vdd} {t5 + 10n} {vdd + step * dvdd})
 Vidd   vdd  vddc 0
 
-* fine PMOS at J gives VREFP, which is also VE
-Ijp    vrefp 0   15u
-XMjp   vrefp vrefp vdd vdd sg13_lv_pmos w=3u l=2u ng=1
-Ijn    vdd  vbn  15u
-XMjn   vbn  vbn  0   0   sg13_lv_nmos w=2u l=2u ng=1
+* bias units at J, as in the bias block
+Ijp    vrefp 0   20u
+XMjp   vrefp vrefp vdd vdd sg13_lv_pmos w=24u l=2u ng=4
+Ijn    vdd  vbn  20u
+XMjn   vbn  vbn  0   0   sg13_lv_nmos w=4u l=8u ng=1
 
 * ---------------------------------------------------------------------------
 * Switch drives
@@ -108,30 +106,31 @@ let iddavg = 0
 * Delay at plus and minus 40 nA
 * ---------------------------------------------------------------------------
 
-* The delay runs to the last mid-supply crossing after the join. An output
-* already on the right side counts as 0 ns, a wrong decision as a failure.
+* The delay runs to the last sample on the wrong side of mid-supply after
+* the join. An output already on the right side counts as 0 ns, a wrong
+* decision as a failure.
 foreach d 40e-9 -40e-9
   alterparam di = $d
   reset
-  tran 50p 252n
-  let tc  = -1
+  tran 50p 252n 0 0.2n
   let vl  = -1
   let bus = 1e3
   let ve  = 0
   let idd4 = 0
   let idd5 = 0
-  meas tran tc  when v(cmpo)=$&vh cross=LAST from=$&tjoin to=$&tlatch
   meas tran vl  find v(cmpo) at=$&tlatch
   meas tran bus find v(cb) at=$&tlatch
   meas tran ve  find v(vrefp) at=$&tlatch
   meas tran idd4 avg i(vidd) from=$&tstart to=$&tdec
   meas tran idd5 avg i(vidd) from=$&tdec to=$&tlatch
+  let wrong = ((v(cmpo) - vh) * $d lt 0) * (time gt tjoin) * (time lt tlatch)
+  let tlast = vecmax(time * wrong)
   let res = fail
   if vl > -0.5
     if ($d * (vl - vh)) > 0
       let res = 0
-      if tc > 0
-        let res = (tc - tjoin) * 1e9
+      if tlast > 0
+        let res = (tlast - tjoin) * 1e9
       end
     end
   end
@@ -283,13 +282,13 @@ if tripok[1] * tripok[2] = 1
   let shift = (trip[2] - trip[1]) * 1e9
 end
 echo "trip currents (normal, ideal cells, ideal cells with step):" $&trip "ok" $&tripok
-echo "comparator.delay_ns = $&dworst"
-echo "comparator.delay_pos_ns = $&dpos"
-echo "comparator.delay_neg_ns = $&dneg"
-echo "comparator.offset_na = $&offset"
-echo "comparator.bus_ve_mv = $&worst"
-echo "comparator.step_shift_na = $&shift"
-echo "comparator.idd_ua = $&iddavg"
+echo "delay_ns = $&dworst"
+echo "delay_pos_ns = $&dpos"
+echo "delay_neg_ns = $&dneg"
+echo "offset_na = $&offset"
+echo "bus_ve_mv = $&worst"
+echo "step_shift_na = $&shift"
+echo "idd_ua = $&iddavg"
 .endc
 
 .end

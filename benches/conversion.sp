@@ -29,6 +29,9 @@ cpd   in_pin 0  2p
 dpd   in_pin pdk  dbench
 vpdk  pdk   0  1.2
 
+* input current in uA as a voltage, read by the measurement script
+vinput input_ua 0  {iin * 1e6}
+
 * ---------------------------------------------------------------------------
 * Clock, reset and start
 * ---------------------------------------------------------------------------
@@ -49,7 +52,7 @@ xdut vdd 0 in_pin iref_pin clk rst_n start
 
 .model dbench d(is=1e-15 n=1)
 .option num_threads=1
-.save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdd)
+.save v(input_ua) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdd)
 .save v(clk) v(xdut.n1_c) v(xdut.n23_c) v(xdut.p4_c) v(xdut.pr_c) v(xdut.mr_c) v(xdut.az)
 .save v(xdut.s_n1) v(xdut.s_n23) v(xdut.s_p4) v(xdut.s_pr) v(xdut.s_mr) v(xdut.s_mri_c) v(xdut.az_e)
 
@@ -60,7 +63,7 @@ tran 1n 8.8u uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata waves.txt v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+wrdata waves.txt v(input_ua) v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + i(vdd) v(xdut.n1_c) v(xdut.n23_c) v(xdut.p4_c) v(xdut.pr_c) v(xdut.mr_c) v(xdut.az)
 + v(xdut.s_n1) v(xdut.s_n23) v(xdut.s_p4) v(xdut.s_pr) v(xdut.s_mr) v(xdut.s_mri_c) v(xdut.az_e)
 .endc

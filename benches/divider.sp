@@ -10,8 +10,10 @@ divider testbench: one division of 40 uA and one of 20 uA
 * Timing
 * ---------------------------------------------------------------------------
 
-* Bench cycle 0 writes every cell with its node parked, bit 1 runs in
-* cycles 1 to 9 and bit 2 from cycle 10. PR is read into the probe in
+* Bench cycles -2 to 0 write every cell with its node parked, bit 1 runs
+* in cycles 1 to 9 and bit 2 from cycle 10. The two extra writes let the
+* bias lines and every hold capacitor settle from the operating point, as
+* they are in a running converter. PR is read into the probe in
 * bit-cycle 5 of both bits and in cycles 1 and 2 of bit 2.
 .param tc    = 100n
 .param th    = 50n
@@ -19,12 +21,15 @@ divider testbench: one division of 40 uA and one of 20 uA
 .param rel   = 3n
 .param tedge = 200p
 .param iref  = 40u
-.param tstop = 1600n
+.param tlead = 200n
+.param tstop = 1800n
 
-.func rampup(t0)  {min(max((time - t0)/tedge, 0), 1)}
+.func rampup(t0)  {min(max((time - tlead - t0)/tedge, 0), 1)}
 .func win(t0, t1) {rampup(t0) - rampup(t1)}
 .func cph(n)      {win(n*tc + dead, n*tc + th)}
 .func fph(n)      {win(n*tc + th + dead, (n + 1)*tc)}
+.func wr(n)       {cph(n - 2) + cph(n - 1) + cph(n)}
+.func wrf(n)      {fph(n - 2) + fph(n - 1) + fph(n)}
 .func link(a, b)  {win(a*tc, (b + 1)*tc + rel)}
 .func span(a, b)  {win(a*tc, (b + 1)*tc)}
 
@@ -40,14 +45,14 @@ Rn    xns  x_n  100
 .ends drive
 
 * sampling
-Bn1c   e_n1c  0 V = cph(0) + cph(3) + cph(12)
-Bn1f   e_n1f  0 V = fph(0) + fph(3) + fph(12)
-Bn23c  e_n23c 0 V = cph(0) + cph(1) + cph(4) + cph(10) + cph(13)
-Bn23f  e_n23f 0 V = fph(0) + fph(1) + fph(4) + fph(10) + fph(13)
-Bp4c   e_p4c  0 V = cph(0) + cph(2) + cph(11)
-Bp4f   e_p4f  0 V = fph(0) + fph(2) + fph(11)
-Bprc   e_prc  0 V = cph(0) + cph(5) + cph(14)
-Bprf   e_prf  0 V = fph(0) + fph(5) + fph(14)
+Bn1c   e_n1c  0 V = wr(0) + cph(3) + cph(12)
+Bn1f   e_n1f  0 V = wrf(0) + fph(3) + fph(12)
+Bn23c  e_n23c 0 V = wr(0) + cph(1) + cph(4) + cph(10) + cph(13)
+Bn23f  e_n23f 0 V = wrf(0) + fph(1) + fph(4) + fph(10) + fph(13)
+Bp4c   e_p4c  0 V = wr(0) + cph(2) + cph(11)
+Bp4f   e_p4f  0 V = wrf(0) + fph(2) + fph(11)
+Bprc   e_prc  0 V = wr(0) + cph(5) + cph(14)
+Bprf   e_prf  0 V = wrf(0) + fph(5) + fph(14)
 
 * bus connections
 Bn1d   e_n1d  0 V = min(1, link(3, 4) + link(12, 13))
@@ -59,12 +64,12 @@ Bprcb  e_prcb 0 V = min(1, link(6, 6) + link(11, 12) + link(15, 15))
 Bp4cb  e_p4cb 0 V = 0
 
 * park
-Bn1k   e_n1k  0 V = min(1, span(0, 2) + span(5, 11) + span(14, 15))
-Bn2k   e_n2k  0 V = min(1, span(0, 0) + span(2, 2) + span(5, 9) + span(11, 11) + span(14, 15))
-Bn3k   e_n3k  0 V = min(1, span(0, 0) + span(3, 3) + span(6, 9) + span(12, 12) + span(15, 15))
-Bp4k   e_p4k  0 V = min(1, span(0, 1) + span(4, 10) + span(13, 15))
-Bprk   e_prk  0 V = min(1, span(0, 4) + span(7, 9))
-Bdbk   e_dbk  0 V = min(1, span(0, 0) + span(6, 9) + span(15, 15))
+Bn1k   e_n1k  0 V = min(1, span(-2, 2) + span(5, 11) + span(14, 15))
+Bn2k   e_n2k  0 V = min(1, span(-2, 0) + span(2, 2) + span(5, 9) + span(11, 11) + span(14, 15))
+Bn3k   e_n3k  0 V = min(1, span(-2, 0) + span(3, 3) + span(6, 9) + span(12, 12) + span(15, 15))
+Bp4k   e_p4k  0 V = min(1, span(-2, 1) + span(4, 10) + span(13, 15))
+Bprk   e_prk  0 V = min(1, span(-2, 4) + span(7, 9))
+Bdbk   e_dbk  0 V = min(1, span(-2, 0) + span(6, 9) + span(15, 15))
 
 * IREF steering, make before break
 Birefd e_irefd 0 V = min(1, link(1, 1) + link(4, 4))
@@ -135,9 +140,9 @@ Vprobe vbuf   CB    0
 
 .control
 set noaskquit
-tran 0.1n 1600n 0 0.5n
+tran 0.1n 1800n 0 0.5n
 let tfinal = time[length(time) - 1]
-if tfinal < 1599n
+if tfinal < 1799n
   echo "error_40u_pct = 1e9"
   echo "error_20u_pct = 1e9"
   echo "transient stopped at $&tfinal"
@@ -156,7 +161,7 @@ let iin = i(vdb)
 
 * sample index just before the edge that ends cycle c
 let tc = 100n
-let k = vector(17)*tc/dt - 5
+let k = (vector(17)*tc + 200n)/dt - 5
 
 * currents averaged over the last 20 ns of a cycle
 let w = 200

@@ -228,7 +228,7 @@ def figures(bench, table, vdd, inputs):
         result["valid_gap_cycles"] = (found[1][0] - found[0][0]) / PERIOD
         result["in_ve_mv"] = cycle_0_levels(table, [strobe for strobe, _ in found], vdd, "in_pin") * 1e3
 
-    elif bench == "supply_step":
+    elif bench in ("supply_step", "step_decision"):
         result["code_plain"] = found[0][1]
         result["code_stepped"] = found[1][1]
         result["code_shift_lsb"] = found[1][1] - found[0][1]
@@ -240,17 +240,22 @@ def figures(bench, table, vdd, inputs):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of a converter bench")
-    parser.add_argument("bench", choices=["conversion", "transfer", "range_ends", "supply_step"])
+    parser.add_argument("bench", choices=["conversion", "transfer", "range_ends", "supply_step", "step_decision"])
     parser.add_argument("--table", help="wrdata table (default: $SIGNOFF_DIR/waves.txt)")
     parser.add_argument("--vdd", type=float, help="supply (default: $SIGNOFF_VDD)")
-    parser.add_argument("--inputs", required=True, help="input currents in uA, comma-separated, in conversion order")
+    parser.add_argument("--inputs", help="input currents in uA, comma-separated, in conversion order "
+                        "(default: the deck's input_ua column)")
     arguments = parser.parse_args(argv)
 
     try:
         table_path = arguments.table or os.path.join(os.environ["SIGNOFF_DIR"], "waves.txt")
         vdd = arguments.vdd if arguments.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-        inputs = [float(text) * 1e-6 for text in arguments.inputs.split(",")]
-        result = figures(arguments.bench, read_table(table_path), vdd, inputs)
+        table = read_table(table_path)
+        if arguments.inputs:
+            inputs = [float(text) * 1e-6 for text in arguments.inputs.split(",")]
+        else:
+            inputs = [column(table, "input_ua")[0] * 1e-6]
+        result = figures(arguments.bench, table, vdd, inputs)
     except KeyError as error:
         print(f"measure: {error.args[0]} is not set", file=sys.stderr)
         return 2

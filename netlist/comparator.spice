@@ -6,15 +6,15 @@
 
 * VE clamp replica
 * The replica runs at four times J, and only while the clamp is closed, so
-* that it pulls the bus in from either rail within bit-cycle 4.
-XMcp  ve   ve   VDD  VDD  sg13_lv_pmos w=3u   l=2u   ng=1  $ four fine PMOS at 4J, so VE matches the cells
-XMcq  ve   ve   VDD  VDD  sg13_lv_pmos w=3u   l=2u   ng=1  $ four fine PMOS at 4J
-XMcr  ve   ve   VDD  VDD  sg13_lv_pmos w=3u   l=2u   ng=1  $ four fine PMOS at 4J
-XMcs  ve   ve   VDD  VDD  sg13_lv_pmos w=3u   l=2u   ng=1  $ four fine PMOS at 4J
-XMcn  ve   sg   VSS  VSS  sg13_lv_nmos w=2u   l=2u   ng=1  $ four copies of the VBN diode, sink 4J
-XMco  ve   sg   VSS  VSS  sg13_lv_nmos w=2u   l=2u   ng=1  $ four copies of the VBN diode
-XMct  ve   sg   VSS  VSS  sg13_lv_nmos w=2u   l=2u   ng=1  $ four copies of the VBN diode
-XMcu  ve   sg   VSS  VSS  sg13_lv_nmos w=2u   l=2u   ng=1  $ four copies of the VBN diode
+* that it pulls the bus in from a rail within bit-cycle 4.
+XMcp  ve   ve   VDD  VDD  sg13_lv_pmos w=24u  l=2u   ng=4  $ fine PMOS unit of the cells, J each, so VE matches the bias line
+XMcq  ve   ve   VDD  VDD  sg13_lv_pmos w=24u  l=2u   ng=4  $ second fine unit
+XMcr  ve   ve   VDD  VDD  sg13_lv_pmos w=24u  l=2u   ng=4  $ third fine unit
+XMcs  ve   ve   VDD  VDD  sg13_lv_pmos w=24u  l=2u   ng=4  $ fourth fine unit
+XMcn  ve   sg   VSS  VSS  sg13_lv_nmos w=4u   l=8u   ng=1  $ VBN unit of the bias, sinks J
+XMco  ve   sg   VSS  VSS  sg13_lv_nmos w=4u   l=8u   ng=1  $ second VBN unit
+XMct  ve   sg   VSS  VSS  sg13_lv_nmos w=4u   l=8u   ng=1  $ third VBN unit
+XMcu  ve   sg   VSS  VSS  sg13_lv_nmos w=4u   l=8u   ng=1  $ fourth VBN unit
 XMgn  sg   cl   VBN  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 $ passes VBN to the sink gate
 XMgp  sg   cl_n VBN  VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 $ passes VBN at the slow corner too
 XMgo  sg   cl_n VSS  VSS  sg13_lv_nmos w=0.3u l=1u   ng=1  $ weak, turns the sink off after the bus clamp opens
