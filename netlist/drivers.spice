@@ -6,7 +6,7 @@
 * wire, and its last two inverters are sized for that 30 fF.
 
 * ---------------------------------------------------------------------------
-* Drive stage
+* Drive stages
 * ---------------------------------------------------------------------------
 
 .subckt drivers_buffer a q q_n VDD VSS
@@ -17,41 +17,37 @@ XMp2  q    q_n  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ twice the NMOS fo
 .ends drivers_buffer
 
 * ---------------------------------------------------------------------------
-* Phase-gated drive
+* Phase-gated drives
 * ---------------------------------------------------------------------------
 
 .subckt drivers_gated en phase q q_n VDD VSS
-XMn1  nb   phase m    VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ phase next to the output, it arrives last
-XMn2  m    en   VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ stacked, twice a single NMOS
-XMp1  nb   phase VDD VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ one stage input load only
-XMp2  nb   en   VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ one stage input load only
-XMn3  q    nb   VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ 30 fF output
-XMp3  q    nb   VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ twice the NMOS for equal edges
-XMn4  q_n  q    VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ 30 fF output
-XMp4  q_n  q    VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ twice the NMOS for equal edges
+XMn1  q_n  phase m    VSS  sg13_lv_nmos w=1u    l=0.13u ng=1  $ stacked pair at twice the inverter width
+XMn2  m    en    VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1  $ enable settles first, so it sits at the rail
+XMp1  q_n  phase VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ the prompt edge, one device into 30 fF
+XMp2  q_n  en    VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ same as the phase device
+XMn3  q    q_n   VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ 30 fF output
+XMp3  q    q_n   VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ twice the NMOS for equal edges
 .ends drivers_gated
 
 * Either of two enables, each with its own phase
 .subckt drivers_gated_or en_a phase_a en_b phase_b q q_n VDD VSS
-XMn1  nb   phase_a ma VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ stacked, twice a single NMOS
-XMn2  ma   en_a VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ stacked, twice a single NMOS
-XMn3  nb   phase_b mb VSS sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ stacked, twice a single NMOS
-XMn4  mb   en_b VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ stacked, twice a single NMOS
-XMp1  mp   en_a VDD  VDD  sg13_lv_pmos w=1.2u  l=0.13u ng=1  $ stacked PMOS, twice the single width
-XMp2  mp   phase_a VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1  $ stacked PMOS
-XMp3  nb   en_b mp   VDD  sg13_lv_pmos w=1.2u  l=0.13u ng=1  $ stacked PMOS
-XMp4  nb   phase_b mp VDD sg13_lv_pmos w=1.2u  l=0.13u ng=1  $ stacked PMOS
-XMn5  q    nb   VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ 30 fF output
-XMp5  q    nb   VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ twice the NMOS for equal edges
-XMn6  q_n  q    VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ 30 fF output
-XMp6  q_n  q    VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ twice the NMOS for equal edges
+XMn1  q_n  phase_a ma  VSS sg13_lv_nmos w=1u    l=0.13u ng=1  $ stacked pair at twice the inverter width
+XMn2  ma   en_a    VSS VSS sg13_lv_nmos w=1u    l=0.13u ng=1  $ stacked pair
+XMn3  q_n  phase_b mb  VSS sg13_lv_nmos w=1u    l=0.13u ng=1  $ stacked pair
+XMn4  mb   en_b    VSS VSS sg13_lv_nmos w=1u    l=0.13u ng=1  $ stacked pair
+XMp1  mp   en_a    VDD VDD sg13_lv_pmos w=2u    l=0.13u ng=1  $ stacked PMOS at twice the inverter width
+XMp2  mp   phase_a VDD VDD sg13_lv_pmos w=2u    l=0.13u ng=1  $ stacked PMOS
+XMp3  q_n  en_b    mp  VDD sg13_lv_pmos w=2u    l=0.13u ng=1  $ stacked PMOS
+XMp4  q_n  phase_b mp  VDD sg13_lv_pmos w=2u    l=0.13u ng=1  $ stacked PMOS
+XMn5  q    q_n     VSS VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ 30 fF output
+XMp5  q    q_n     VDD VDD sg13_lv_pmos w=1u    l=0.13u ng=1  $ twice the NMOS for equal edges
 .ends drivers_gated_or
 
 * ---------------------------------------------------------------------------
 * Release-delayed drive
 * ---------------------------------------------------------------------------
 
-* The capacitor is discharged at once when the enable rises and recharged
+* The capacitor is emptied at once when the enable rises and recharged
 * through the poly resistor when it falls, so the drive closes at once and
 * opens after about 0.7 RC. Resistor and capacitor vary far less over the
 * corners than a starved transistor would.
@@ -60,32 +56,29 @@ XMp   p    a    VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ a few kohm, small
 XR    p    x    VSS  rppd w=0.5u l=68u                        $ 35 kohm, sets the release delay
 XMn   x    a    VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ empties the capacitor within 0.2 ns
 XC    x    VSS  cap_cmim w=8u l=8u                            $ 96 fF, with the resistor 0.7 RC near 3 ns
-XMn1  y    x    VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ small, limits crowbar current on the ramp
-XMp1  y    x    VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ trips near mid-supply
-Xout  y    q    q_n  VDD  VSS  drivers_buffer
+XMn1  q    x    VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ 30 fF output, trips near mid-supply
+XMp1  q    x    VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ twice the NMOS for equal edges
+XMn2  q_n  q    VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ 30 fF output
+XMp2  q_n  q    VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ twice the NMOS for equal edges
 .ends drivers_release
 
 * ---------------------------------------------------------------------------
 * Phase generator
 * ---------------------------------------------------------------------------
 
-* phi follows a, its rise delayed by the RC of x and its fall prompt,
-* because a reaches the NAND directly
-.subckt drivers_phase a a_n phi phi_b VDD VSS
+* phi = a and a delayed. a_n falls through the NOR at once, and x delays
+* only the rise.
+.subckt drivers_phase a_n phi VDD VSS
 XMp   p    a_n  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ a few kohm, small beside the resistor
 XR    p    x    VSS  rppd w=0.5u l=44u                        $ 23 kohm, sets the dead time
 XMn   x    a_n  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ resets x within the other phase
 XC    x    VSS  cap_cmim w=6u l=6u                            $ 54 fF
-XMn1  s1   x    VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ small, limits crowbar current on the ramp
-XMp1  s1   x    VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ trips near mid-supply
-XMn2  s2   s1   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ squares the delayed edge
-XMp2  s2   s1   VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ twice the NMOS
-XMn3  phi_b s2  m    VSS  sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ stacked, drives the phase inverter and either-NAND
-XMn4  m    a    VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ stacked
-XMp3  phi_b s2  VDD  VDD  sg13_lv_pmos w=0.8u  l=0.13u ng=1  $ pulls up at the prompt edge
-XMp4  phi_b a   VDD  VDD  sg13_lv_pmos w=0.8u  l=0.13u ng=1  $ the prompt edge
-XMn5  phi  phi_b VSS VSS  sg13_lv_nmos w=1u    l=0.13u ng=1  $ six gate inputs and wire, about 25 fF
-XMp5  phi  phi_b VDD VDD  sg13_lv_pmos w=2u    l=0.13u ng=1  $ twice the NMOS
+XMn1  s    x    VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ small, limits crowbar current on the ramp
+XMp1  s    x    VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ trips near mid-supply
+XMn2  phi  a_n  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1  $ the prompt edge into eight gate inputs, 25 fF
+XMn3  phi  s    VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1  $ same as the prompt device
+XMp2  m    a_n  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u ng=1  $ stacked PMOS, twice a single one
+XMp3  phi  s    m    VDD  sg13_lv_pmos w=2u    l=0.13u ng=1  $ stacked PMOS
 .ends drivers_phase
 
 * ---------------------------------------------------------------------------
@@ -107,18 +100,20 @@ XMp5  phi  phi_b VDD VDD  sg13_lv_pmos w=2u    l=0.13u ng=1  $ twice the NMOS
 + VDD VSS
 
 * Clock and phases
-XMn1  clk_n CLK  VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ two phase generators, about 15 fF
-XMp1  clk_n CLK  VDD  VDD  sg13_lv_pmos w=1.6u  l=0.13u ng=1  $ twice the NMOS
-XMn2  clk_p clk_n VSS VSS  sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ two phase generators, about 15 fF
-XMp2  clk_p clk_n VDD VDD  sg13_lv_pmos w=1.6u  l=0.13u ng=1  $ twice the NMOS
-Xphase1  clk_p clk_n phi1 phi1_b VDD VSS drivers_phase
-Xphase2  clk_n clk_p phi2 phi2_b VDD VSS drivers_phase
+XMn1  clk_n  CLK    VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ a phase generator and an inverter, 10 fF
+XMp1  clk_n  CLK    VDD  VDD  sg13_lv_pmos w=1.6u  l=0.13u ng=1  $ twice the NMOS
+XMn2  clk_p  clk_n  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ one phase generator
+XMp2  clk_p  clk_n  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ twice the NMOS
+Xphase1 clk_n phi1 VDD VSS drivers_phase
+Xphase2 clk_p phi2 VDD VSS drivers_phase
 
 * either = phi1 or phi2
-XMn3  either phi1_b m_either VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 $ stacked, three gate inputs and wire
-XMn4  m_either phi2_b VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 $ stacked
-XMp3  either phi1_b VDD VDD  sg13_lv_pmos w=0.8u  l=0.13u ng=1 $ one device pulls up
-XMp4  either phi2_b VDD VDD  sg13_lv_pmos w=0.8u  l=0.13u ng=1 $ one device pulls up
+XMn3  either_n phi1 VSS VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ drives one inverter
+XMn4  either_n phi2 VSS VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ drives one inverter
+XMp3  m_either phi1 VDD VDD  sg13_lv_pmos w=1.2u  l=0.13u ng=1  $ stacked PMOS
+XMp4  either_n phi2 m_either VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ stacked PMOS
+XMn5  either either_n VSS VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ three gate inputs and wire, 15 fF
+XMp5  either either_n VDD VDD sg13_lv_pmos w=1u    l=0.13u ng=1  $ twice the NMOS
 
 * Coarse and fine drives
 Xn1_c   s_n1   phi1  n1_c   n1_c_n   VDD VSS drivers_gated
@@ -146,8 +141,8 @@ Xmr_in  i_mr   mr_in  mr_in_n  VDD VSS drivers_release
 * IREF steering
 * trk is the complement of iref_d, so the bias stops tracking as soon as
 * IREF leaves it and tracks again once iref_d has released.
-XMn5  d_iref_n d_iref VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ one release input
-XMp5  d_iref_n d_iref VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
+XMn6  d_iref_n d_iref VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ one release input
+XMp6  d_iref_n d_iref VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
 Xiref_d d_iref   iref_d iref_d_n VDD VSS drivers_release
 Xiref_b d_iref_n iref_b iref_b_n VDD VSS drivers_release
 Xtrk    iref_d_n trk    trk_n    VDD VSS drivers_buffer
