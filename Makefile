@@ -43,10 +43,14 @@ $(SEQUENCER_DIR)/sequencer.so: $(SEQUENCER_RTL) Makefile
 # One conversion at the typical corner
 # ---------------------------------------------------------------------------
 
+# signoff exits non-zero when the code misses its row, so the code line
+# itself decides whether the conversion ran.
 convert: sequencer
-	$(SIGNOFF) sim signoff/firm_halver.toml conversion --corner tt --at iin=$(IIN) \
-	    > build/convert.log 2>&1 || { cat build/convert.log; exit 1; }
-	@grep -h '^code = ' build/signoff/firm_halver.sim.conversion/spec/conversion/tt/post.log \
+	mkdir -p build
+	-$(SIGNOFF) sim signoff/firm_halver.toml conversion --corner tt --at iin=$(IIN) \
+	    > build/convert.log 2>&1
+	@grep '^conversion tt' build/convert.log | grep -v 'temp=' \
+	    | sed -n 's/^conversion \([^:]*\): code=\([0-9]*\),.*/\1: code = \2/p' | grep . \
 	    || { cat build/convert.log; exit 1; }
 
 # ---------------------------------------------------------------------------

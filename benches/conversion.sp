@@ -8,7 +8,7 @@ conversion bench: one conversion of 27.3 uA
 
 * cosimulated sequencer, clock-to-Q as at the slow corner
 .model sequencer_rtl d_cosim simulation="$ROOT/build/sequencer/sequencer.so"
-+ delay=400p
++ delay=500p
 
 .param iin   = 27.3u
 .param iref  = 40u

@@ -5,6 +5,10 @@ loops testbench: phase margin of every memory cell's sampling loop
 
 .option num_threads=1
 
+* ---------------------------------------------------------------------------
+* Parameters
+* ---------------------------------------------------------------------------
+
 .param iref   = 40u
 .param iin    = 40u
 .param choke  = 1e9
@@ -119,7 +123,8 @@ Cwcmpo   CMPO   VSS  10f
 * through the break below.
 Vdd    vdd    0     {vdd}
 
-* N2 and N3 sample IREF (bit 1, bit-cycle 0)
+* N2 and N3 sample IREF (bit 1, bit-cycle 0). This is their fastest
+* loop: bit-cycle 3 adds N1's node to DB, and later bits halve the current.
 Xn23c  vdd 0 core irefd=1 irefb=0 trk=0 n23c=0 n2d=1 n3d=1 n2k=0 n3k=0 dbk=0
 Xn23f  vdd 0 core irefd=1 irefb=0 trk=0 n23c=0 n2d=1 n3d=1 n2k=0 n3k=0 dbk=0
 
@@ -135,9 +140,11 @@ Xn1f   vdd 0 core n23c=0 p4c=0 n1c=0 n1d=1 p4d=1 n2d=1 n1k=0 p4k=0 n2k=0 dbk=0
 Xprc   vdd 0 core n23c=0 p4c=0 n1c=0 prc=0 prd=1 n3d=1 prk=0 n3k=0 dbk=0 az=1 cl=1
 Xprf   vdd 0 core n23c=0 p4c=0 n1c=0 prc=0 prd=1 n3d=1 prk=0 n3k=0 dbk=0 az=1 cl=1
 
-* MR samples the photodiode at full scale (cycles 0 and 1)
+* MR samples the photodiode at full scale and dark (cycles 0 and 1)
 Xmrc   vdd 0 core current={iin} mrc=0 mrin=1 mrk=0 ink=0
 Xmrf   vdd 0 core current={iin} mrc=0 mrin=1 mrk=0 ink=0
+Xmrdc  vdd 0 core current=0 mrc=0 mrin=1 mrk=0 ink=0
+Xmrdf  vdd 0 core current=0 mrc=0 mrin=1 mrk=0 ink=0
 
 * P4 samples MR - PR on CB (bit-cycle 7)
 Xp4bc  vdd 0 core prc=0 mrc=0 p4c=0 p4cb=1 mrcb=1 prcb=1 p4k=0 mrk=0 prk=0
@@ -168,6 +175,7 @@ Lgc1_n1f    xn1c.xdivider.xn1.gc     xn1f.xdivider.xn1.gc     {choke}
 Lgcr_prf    xprc.xdivider.xpr.gc     xprf.xdivider.xpr.gc     {choke}
 Lgsr_prf    xprc.xdivider.xpr.gs     xprf.xdivider.xpr.gs     {choke}
 Lgcm_mrf    xmrc.xinput.gc           xmrf.xinput.gc           {choke}
+Lgcm_mrdf   xmrdc.xinput.gc          xmrdf.xinput.gc          {choke}
 Lgc4_p4bf   xp4bc.xdivider.xp4.gc    xp4bf.xdivider.xp4.gc    {choke}
 Lgs4_p4bf   xp4bc.xdivider.xp4.gs    xp4bf.xdivider.xp4.gs    {choke}
 Lgcm_mrbf   xmrbc.xinput.gc          xmrbf.xinput.gc          {choke}
@@ -246,11 +254,11 @@ Lri   ri   ri_h  {choke}
 Lrb   rb   rb_h  {choke}
 .ends comparator_hold
 
-.subckt comparator_hold_free mi ri rb mi_h ri_h rb_h
+.subckt comparator_inner_hold mi ri rb mi_h ri_h rb_h
 Lmi   mi   mi_h  {choke}
 Lri   ri   ri_h  {choke}
 Lrb   rb   rb_h  {choke}
-.ends comparator_hold_free
+.ends comparator_inner_hold
 
 Xhn23c  xprc.cb xprc.xcomparator.mi xprc.xcomparator.ri xprc.xcomparator.rb
 + xn23c.cb xn23c.xcomparator.mi xn23c.xcomparator.ri xn23c.xcomparator.rb comparator_hold
@@ -268,14 +276,18 @@ Xhmrc   xprc.cb xprc.xcomparator.mi xprc.xcomparator.ri xprc.xcomparator.rb
 + xmrc.cb xmrc.xcomparator.mi xmrc.xcomparator.ri xmrc.xcomparator.rb comparator_hold
 Xhmrf   xprc.cb xprc.xcomparator.mi xprc.xcomparator.ri xprc.xcomparator.rb
 + xmrf.cb xmrf.xcomparator.mi xmrf.xcomparator.ri xmrf.xcomparator.rb comparator_hold
+Xhmrdc  xprc.cb xprc.xcomparator.mi xprc.xcomparator.ri xprc.xcomparator.rb
++ xmrdc.cb xmrdc.xcomparator.mi xmrdc.xcomparator.ri xmrdc.xcomparator.rb comparator_hold
+Xhmrdf  xprc.cb xprc.xcomparator.mi xprc.xcomparator.ri xprc.xcomparator.rb
++ xmrdf.cb xmrdf.xcomparator.mi xmrdf.xcomparator.ri xmrdf.xcomparator.rb comparator_hold
 Xhp4bc  xprc.xcomparator.mi xprc.xcomparator.ri xprc.xcomparator.rb
-+ xp4bc.xcomparator.mi xp4bc.xcomparator.ri xp4bc.xcomparator.rb comparator_hold_free
++ xp4bc.xcomparator.mi xp4bc.xcomparator.ri xp4bc.xcomparator.rb comparator_inner_hold
 Xhp4bf  xprc.xcomparator.mi xprc.xcomparator.ri xprc.xcomparator.rb
-+ xp4bf.xcomparator.mi xp4bf.xcomparator.ri xp4bf.xcomparator.rb comparator_hold_free
++ xp4bf.xcomparator.mi xp4bf.xcomparator.ri xp4bf.xcomparator.rb comparator_inner_hold
 Xhmrbc  xprc.xcomparator.mi xprc.xcomparator.ri xprc.xcomparator.rb
-+ xmrbc.xcomparator.mi xmrbc.xcomparator.ri xmrbc.xcomparator.rb comparator_hold_free
++ xmrbc.xcomparator.mi xmrbc.xcomparator.ri xmrbc.xcomparator.rb comparator_inner_hold
 Xhmrbf  xprc.xcomparator.mi xprc.xcomparator.ri xprc.xcomparator.rb
-+ xmrbf.xcomparator.mi xmrbf.xcomparator.ri xmrbf.xcomparator.rb comparator_hold_free
++ xmrbf.xcomparator.mi xmrbf.xcomparator.ri xmrbf.xcomparator.rb comparator_inner_hold
 
 * ---------------------------------------------------------------------------
 * Loop breaks
@@ -284,7 +296,8 @@ Xhmrbf  xprc.xcomparator.mi xprc.xcomparator.ri xprc.xcomparator.rb
 * The blocks bring out no node between a gate switch and its gate, so the
 * cell's own switches stay open and copies of the same subcircuit and size
 * close the loop outside the block. The copies add a few fF of junction
-* beside the open originals, against hold capacitors of 0.5 to 1 pF.
+* beside the open originals, against hold capacitors of 0.5 to 1 pF. A copy
+* whose size no longer matches the block's switch fails its loop.
 * Each break injects a series voltage and a shunt current at the gate, one
 * at a time, so that the loading of both sides stays in the loop gain.
 .subckt divider_break drain gate VDD VSS width=4u
@@ -294,53 +307,56 @@ Vgate  forward  gate     0
 Iinj   VSS      forward  dc 0 ac 0
 .ends divider_break
 
-.subckt input_memory_break drain gate VDD VSS width=1u
-XSg    drain    back     VDD  VSS  VDD  VSS  input_memory_switch wn={width} wp={width} l=0.5u
+.subckt input_memory_break drain gate VDD VSS width=4u
+XSg    drain    back     VDD  VSS  VDD  VSS  input_memory_switch wn={width} wp={width}
 Vinj   forward  back     dc 0 ac 1
 Vgate  forward  gate     0
 Iinj   VSS      forward  dc 0 ac 0
 .ends input_memory_break
 
 * N2 and N3, both gates driven alike
-Xbn23_c     xn23c.xdivider.n2   xn23c.xdivider.xn2.gc   vdd 0 divider_break
-Xbn23_c_n3  xn23c.xdivider.n3   xn23c.xdivider.xn3.gc   vdd 0 divider_break
-XRn23_c     xn23c.vrefp  xn23c.xdivider.xn2.gf  vdd 0 vdd 0 divider_switch wn=4u wp=4u  $ reference switch
-XRn23_c_n3  xn23c.vrefp  xn23c.xdivider.xn3.gf  vdd 0 vdd 0 divider_switch wn=4u wp=4u  $ reference switch
-Xbn23_f     xn23f.xdivider.n2   xn23f.xdivider.xn2.gf   vdd 0 divider_break
-Xbn23_f_n3  xn23f.xdivider.n3   xn23f.xdivider.xn3.gf   vdd 0 divider_break
+Xbn23_c     xn23c.xdivider.n2   xn23c.xdivider.xn2.gc    vdd 0 divider_break                                     $ copy of the coarse gate switch
+Xbn23_c_n3  xn23c.xdivider.n3   xn23c.xdivider.xn3.gc    vdd 0 divider_break                                     $ copy of the coarse gate switch
+XRn23_c     xn23c.vrefp         xn23c.xdivider.xn2.gf    vdd 0 vdd 0 divider_switch wn=4u wp=4u                  $ copy of the reference switch
+XRn23_c_n3  xn23c.vrefp         xn23c.xdivider.xn3.gf    vdd 0 vdd 0 divider_switch wn=4u wp=4u                  $ copy of the reference switch
+Xbn23_f     xn23f.xdivider.n2   xn23f.xdivider.xn2.gf    vdd 0 divider_break                                     $ copy of the fine gate switch
+Xbn23_f_n3  xn23f.xdivider.n3   xn23f.xdivider.xn3.gf    vdd 0 divider_break                                     $ copy of the fine gate switch
 
 * N1
-Xbn1_c      xn1c.xdivider.n1    xn1c.xdivider.xn1.gc    vdd 0 divider_break
-XRn1_c      xn1c.vrefp   xn1c.xdivider.xn1.gf   vdd 0 vdd 0 divider_switch wn=4u wp=4u  $ reference switch
-Xbn1_f      xn1f.xdivider.n1    xn1f.xdivider.xn1.gf    vdd 0 divider_break
+Xbn1_c      xn1c.xdivider.n1    xn1c.xdivider.xn1.gc     vdd 0 divider_break                                     $ copy of the coarse gate switch
+XRn1_c      xn1c.vrefp          xn1c.xdivider.xn1.gf     vdd 0 vdd 0 divider_switch wn=4u wp=4u                  $ copy of the reference switch
+Xbn1_f      xn1f.xdivider.n1    xn1f.xdivider.xn1.gf     vdd 0 divider_break                                     $ copy of the fine gate switch
 
 * P4 on DB
-Xbp4_c      xp4c.xdivider.p4    xp4c.xdivider.xp4.gc    vdd 0 divider_break
-XRp4_c      xp4c.vrefp   xp4c.xdivider.xp4.gf   vdd 0 vdd 0 divider_switch wn=4u wp=4u  $ reference switch
-XSp4_c      xp4c.vbn     xp4c.xdivider.xp4.gs   vdd 0 vdd 0 divider_switch wn=1u wp=1u  $ sink gate switch
-Xbp4_f      xp4f.xdivider.p4    xp4f.xdivider.xp4.gf    vdd 0 divider_break
+Xbp4_c      xp4c.xdivider.p4    xp4c.xdivider.xp4.gc     vdd 0 divider_break                                     $ copy of the coarse gate switch
+XRp4_c      xp4c.vrefp          xp4c.xdivider.xp4.gf     vdd 0 vdd 0 divider_switch wn=4u wp=4u                  $ copy of the reference switch
+XSp4_c      xp4c.vbn            xp4c.xdivider.xp4.gs     vdd 0 vdd 0 divider_switch wn=1u wp=1u                  $ copy of the sink gate switch
+Xbp4_f      xp4f.xdivider.p4    xp4f.xdivider.xp4.gf     vdd 0 divider_break                                     $ copy of the fine gate switch
 
 * P4 on CB
-Xbp4_cb_c   xp4bc.xdivider.p4   xp4bc.xdivider.xp4.gc   vdd 0 divider_break
-XRp4_cb_c   xp4bc.vrefp  xp4bc.xdivider.xp4.gf  vdd 0 vdd 0 divider_switch wn=4u wp=4u  $ reference switch
-XSp4_cb_c   xp4bc.vbn    xp4bc.xdivider.xp4.gs  vdd 0 vdd 0 divider_switch wn=1u wp=1u  $ sink gate switch
-Xbp4_cb_f   xp4bf.xdivider.p4   xp4bf.xdivider.xp4.gf   vdd 0 divider_break
+Xbp4_cb_c   xp4bc.xdivider.p4   xp4bc.xdivider.xp4.gc    vdd 0 divider_break                                     $ copy of the coarse gate switch
+XRp4_cb_c   xp4bc.vrefp         xp4bc.xdivider.xp4.gf    vdd 0 vdd 0 divider_switch wn=4u wp=4u                  $ copy of the reference switch
+XSp4_cb_c   xp4bc.vbn           xp4bc.xdivider.xp4.gs    vdd 0 vdd 0 divider_switch wn=1u wp=1u                  $ copy of the sink gate switch
+Xbp4_cb_f   xp4bf.xdivider.p4   xp4bf.xdivider.xp4.gf    vdd 0 divider_break                                     $ copy of the fine gate switch
 
 * PR
-Xbpr_c      xprc.xdivider.pr    xprc.xdivider.xpr.gc    vdd 0 divider_break
-XRpr_c      xprc.vrefp   xprc.xdivider.xpr.gf   vdd 0 vdd 0 divider_switch wn=4u wp=4u  $ reference switch
-XSpr_c      xprc.vbn     xprc.xdivider.xpr.gs   vdd 0 vdd 0 divider_switch wn=1u wp=1u  $ sink gate switch
-Xbpr_f      xprf.xdivider.pr    xprf.xdivider.xpr.gf    vdd 0 divider_break
+Xbpr_c      xprc.xdivider.pr    xprc.xdivider.xpr.gc     vdd 0 divider_break                                     $ copy of the coarse gate switch
+XRpr_c      xprc.vrefp          xprc.xdivider.xpr.gf     vdd 0 vdd 0 divider_switch wn=4u wp=4u                  $ copy of the reference switch
+XSpr_c      xprc.vbn            xprc.xdivider.xpr.gs     vdd 0 vdd 0 divider_switch wn=1u wp=1u                  $ copy of the sink gate switch
+Xbpr_f      xprf.xdivider.pr    xprf.xdivider.xpr.gf     vdd 0 divider_break                                     $ copy of the fine gate switch
 
 * MR on IN
-Xbmr_c      xmrc.xinput.mr      xmrc.xinput.gc          vdd 0 input_memory_break width=1u
-XRmr_c      xmrc.vrefp   xmrc.xinput.gf   vdd 0 vdd 0 input_memory_switch wn=0.5u wp=0.5u l=0.5u  $ reference switch
-Xbmr_f      xmrf.xinput.mr      xmrf.xinput.gf          vdd 0 input_memory_break width=0.5u
+Xbmr_c      xmrc.xinput.mr      xmrc.xinput.gc           vdd 0 input_memory_break width=4u                       $ copy of the coarse gate switch
+XRmr_c      xmrc.vrefp          xmrc.xinput.gf           vdd 0 vdd 0 input_memory_switch wn=16u wp=16u ng=4   $ copy of the reference switch
+Xbmr_f      xmrf.xinput.mr      xmrf.xinput.gf           vdd 0 input_memory_break width=6u                       $ copy of the fine gate switch
+Xbmr_dark_c xmrdc.xinput.mr     xmrdc.xinput.gc          vdd 0 input_memory_break width=4u                       $ copy of the coarse gate switch
+XRmr_dark_c xmrdc.vrefp         xmrdc.xinput.gf          vdd 0 vdd 0 input_memory_switch wn=16u wp=16u ng=4   $ copy of the reference switch
+Xbmr_dark_f xmrdf.xinput.mr     xmrdf.xinput.gf          vdd 0 input_memory_break width=6u                       $ copy of the fine gate switch
 
 * MR on CB
-Xbmr_cb_c   xmrbc.xinput.mr     xmrbc.xinput.gc         vdd 0 input_memory_break width=1u
-XRmr_cb_c   xmrbc.vrefp  xmrbc.xinput.gf  vdd 0 vdd 0 input_memory_switch wn=0.5u wp=0.5u l=0.5u  $ reference switch
-Xbmr_cb_f   xmrbf.xinput.mr     xmrbf.xinput.gf         vdd 0 input_memory_break width=0.5u
+Xbmr_cb_c   xmrbc.xinput.mr     xmrbc.xinput.gc          vdd 0 input_memory_break width=4u                       $ copy of the coarse gate switch
+XRmr_cb_c   xmrbc.vrefp         xmrbc.xinput.gf          vdd 0 vdd 0 input_memory_switch wn=16u wp=16u ng=4   $ copy of the reference switch
+Xbmr_cb_f   xmrbf.xinput.mr     xmrbf.xinput.gf          vdd 0 input_memory_break width=6u                       $ copy of the fine gate switch
 
 * ---------------------------------------------------------------------------
 * Figures
@@ -351,8 +367,20 @@ Xbmr_cb_f   xmrbf.xinput.mr     xmrbf.xinput.gf         vdd 0 input_memory_break
 * T = (Tv Ti - 1)/(Tv + Ti + 2). A loop that never falls through unity gain,
 * or starts out with positive feedback, gets -1e9 so that its row fails.
 .control
-set loops = ( n23_c n23_f n1_c n1_f p4_c p4_f p4_cb_c p4_cb_f pr_c pr_f mr_c mr_f mr_cb_c mr_cb_f )
+
+* loops and breaks
+set loops = ( n23_c n23_f n1_c n1_f p4_c p4_f p4_cb_c p4_cb_f pr_c pr_f mr_c mr_f mr_dark_c mr_dark_f mr_cb_c mr_cb_f )
 set breaks = ( $loops n23_c_n3 n23_f_n3 )
+
+* each loop's own gate switch in the block
+set switches = ( xn23c.xdivider.xn2.xsc xn23f.xdivider.xn2.xsf
++ xn1c.xdivider.xn1.xsc xn1f.xdivider.xn1.xsf
++ xp4c.xdivider.xp4.xsc xp4f.xdivider.xp4.xsf xp4bc.xdivider.xp4.xsc xp4bf.xdivider.xp4.xsf
++ xprc.xdivider.xpr.xsc xprf.xdivider.xpr.xsf
++ xmrc.xinput.xsc xmrf.xinput.xsf xmrdc.xinput.xsc xmrdf.xinput.xsf
++ xmrbc.xinput.xsc xmrbf.xinput.xsf )
+
+* saved vectors
 foreach loop $loops
   save xb{$loop}.forward xb{$loop}.back v.xb{$loop}.vinj#branch
 end
@@ -372,10 +400,28 @@ end
 ac dec 40 1k 100g
 
 * phase margin at every downward unity crossing, the smallest kept
-let pms = vector(14)
+let pms = vector(16)
 let failed = 0
 let index = 0
 foreach loop $loops
+  let position = index + 1
+  set position = "$&position"
+  set origin = $switches[$position]
+
+  * the copy against the block's own switch, both halves
+  let copied = 1
+  foreach half xmn.nsg13_lv_nmos xmp.nsg13_lv_pmos
+    foreach size w l nf
+      let block = -1
+      let copy = -2
+      let block = @n.{$origin}.{$half}[{$size}]
+      let copy = @n.xb{$loop}.xsg.{$half}[{$size}]
+      if abs(block - copy) > 1e-6*abs(copy)
+        let copied = 0
+      end
+    end
+  end
+
   let tv = -ac1.v(xb{$loop}.back)/ac1.v(xb{$loop}.forward)
   let iv = i(v.xb{$loop}.vinj)
   let ti = iv/(1 - iv)
@@ -387,7 +433,7 @@ foreach loop $loops
   let m0 = tm[0, n-2]
   let m1 = tm[1, n-1]
   let down = (m0 ge 1)*(m1 lt 1)
-  let x = ln(m0)/(ln(m0) - ln(m1) + 1 - down)
+  let x = down*ln(m0)/(down*(ln(m0) - ln(m1)) + 1 - down)
   let crossing = 180 + tp[0, n-2] + x*(tp[1, n-1] - tp[0, n-2])
   let margins = down*crossing + (1 - down)*1e9
   let pm = vecmin(margins)
@@ -396,19 +442,24 @@ foreach loop $loops
   let phase0 = tp[0]
   let gainn = db(tm[n-1])
   let node = op1.node_{$loop}
+  if copied = 0
+    echo "{$loop}: the copied gate switch differs in size from $origin"
+    let pm = -1e9
+  end
   if abs(phase0) > 90
     echo "{$loop}: positive feedback at 1 kHz, phase $&phase0 deg"
     let pm = -1e9
   end
-  if pm > 1e8
+  if pm > 1e8 & copied = 1
     echo "{$loop}: loop gain never falls through unity, $&gain0 dB at 1 kHz, $&gainn dB at 100 GHz"
     let pm = -1e9
   end
   if pm < -1e8
     let failed = failed + 1
+  else
+    let fumhz = fu/1e6
+    echo "{$loop}: node $&node V, gain $&gain0 dB at 1 kHz, unity gain at $&fumhz MHz"
   end
-  let fumhz = fu/1e6
-  echo "{$loop}: node $&node V, gain $&gain0 dB at 1 kHz, unity gain at $&fumhz MHz"
   echo "pm_{$loop}_deg = $&pm"
   let pms[index] = pm
   let index = index + 1
@@ -419,7 +470,7 @@ let pm_n23 = vecmin(pms[0, 1])
 let pm_n1 = vecmin(pms[2, 3])
 let pm_p4 = vecmin(pms[4, 7])
 let pm_pr = vecmin(pms[8, 9])
-let pm_mr = vecmin(pms[10, 13])
+let pm_mr = vecmin(pms[10, 15])
 let worst = vecmin(pms)
 echo "pm_n23_deg = $&pm_n23"
 echo "pm_n1_deg = $&pm_n1"
@@ -428,7 +479,7 @@ echo "pm_pr_deg = $&pm_pr"
 echo "pm_mr_deg = $&pm_mr"
 echo "phase_margin_deg = $&worst"
 if failed > 0
-  echo "$&failed loops could not be measured"
+  echo "loops without a phase margin: $&failed"
   quit 1
 end
 .endc

@@ -8,7 +8,7 @@ range_ends bench: 0 uA then 39.8 uA back to back
 
 * cosimulated sequencer, clock-to-Q as at the slow corner
 .model sequencer_rtl d_cosim simulation="$ROOT/build/sequencer/sequencer.so"
-+ delay=400p
++ delay=500p
 
 .param iref = 40u
 

@@ -8,7 +8,7 @@ step_decision bench: 20.25 uA without and with a supply step before a decision
 
 * cosimulated sequencer, clock-to-Q as at the slow corner
 .model sequencer_rtl d_cosim simulation="$ROOT/build/sequencer/sequencer.so"
-+ delay=400p
++ delay=500p
 
 .param iref = 40u
 

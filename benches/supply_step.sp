@@ -8,7 +8,7 @@ supply_step bench: 27.3 uA without and with a 100 mV supply step
 
 * cosimulated sequencer, clock-to-Q as at the slow corner
 .model sequencer_rtl d_cosim simulation="$ROOT/build/sequencer/sequencer.so"
-+ delay=400p
++ delay=500p
 
 .param iref = 40u
 

@@ -8,7 +8,7 @@ transfer bench: six conversions across the range at tt
 
 * cosimulated sequencer, clock-to-Q as at the slow corner
 .model sequencer_rtl d_cosim simulation="$ROOT/build/sequencer/sequencer.so"
-+ delay=400p
++ delay=500p
 
 .param iref = 40u
 

@@ -66,3 +66,30 @@ S3     The absolute budget does not close once      serious   One budget in whic
        noise is counted, and noiseless                        3-sigma noise fit 0.5 LSB                              (pending)
        transients hide it
 =====  ==========================================  ========  =====================================================  ========================================  =================
+
+3 Third round
+-------------
+
+The implementation departs from the plan in four places: two buses (DB
+and CB), a replica push-pull stage in the comparator, the bias lines, and
+RC-timed drivers. These were reviewed against the specification and the
+plan, and the findings are kept below.
+
+=====  ==========================================  ========  =====================================================  ========================================  =================
+Ref    Failing case                                Severity  Fix                                                    Bench or run                              Ran
+=====  ==========================================  ========  =====================================================  ========================================  =================
+F1     Memory output conductance is 3 to 33 times   serious   Not fixed. MR's coarse memory became a self-cascode    supply_step (supply_step.code_shift_lsb), RUN_F1
+       the 0.5 uS budget, so a 100 mV supply step             and its fine PMOS runs at 2.5 units (50 uA). The       divider (divider.drain_ve_mv)
+       moves the code by 7 to 10 LSB, and gout x              divider cells need lower gout or another virtual
+       bus-switch R reaches 2e-3 at slow                      earth, which changes the plan
+F2     Switching the clamp replica's sink gates     serious   Replica sinks stay on VBN and the replica runs at 4J   conversion (conversion.code_error_lsb),   RUN_F2
+       onto VBN pulls VBN down by 109 mV while PR             all the time                                           subtraction (subtraction.held_pr_ua)
+       samples its sink, so every half is about
+       114 nA high at tt
+F3     The divider bench reads PR at its own        minor     Not fixed yet. The subtraction bench reads PR with     subtraction (subtraction.held_pr_ua)      RUN_F3
+       sampled VE and the comparator bench uses               the real bias, comparator and CB
+       ideal cells, so neither sees F1 or F2
+F4     The converter benches gave the sequencer     minor     Every deck uses 500 ps                                 conversion (conversion.reclose_ns)        RUN_F4
+       400 ps of clock-to-Q where the dead time
+       was set against 500 ps
+=====  ==========================================  ========  =====================================================  ========================================  =================

@@ -5,19 +5,18 @@
 .subckt comparator CB CMPO VREFP VBN az az_n cl cl_n VDD VSS
 
 * VE clamp replica
-* The replica runs at four times J, and only while the clamp is closed, so
-* that it pulls the bus in from a rail within bit-cycle 4.
+* The replica runs at four times J all the time, so that it pulls the bus in
+* from a rail within bit-cycle 4. Its sink gates stay on VBN because
+* switching 128 um2 of gate onto VBN as the clamp closes pulled VBN down
+* while PR's sink was sampling it.
 XMcp  ve   ve   VDD  VDD  sg13_lv_pmos w=24u  l=2u   ng=4  $ fine PMOS unit of the cells, J each, so VE matches the bias line
 XMcq  ve   ve   VDD  VDD  sg13_lv_pmos w=24u  l=2u   ng=4  $ second fine unit
 XMcr  ve   ve   VDD  VDD  sg13_lv_pmos w=24u  l=2u   ng=4  $ third fine unit
 XMcs  ve   ve   VDD  VDD  sg13_lv_pmos w=24u  l=2u   ng=4  $ fourth fine unit
-XMcn  ve   sg   VSS  VSS  sg13_lv_nmos w=4u   l=8u   ng=1  $ VBN unit of the bias, sinks J
-XMco  ve   sg   VSS  VSS  sg13_lv_nmos w=4u   l=8u   ng=1  $ second VBN unit
-XMct  ve   sg   VSS  VSS  sg13_lv_nmos w=4u   l=8u   ng=1  $ third VBN unit
-XMcu  ve   sg   VSS  VSS  sg13_lv_nmos w=4u   l=8u   ng=1  $ fourth VBN unit
-XMgn  sg   cl   VBN  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 $ passes VBN to the sink gate
-XMgp  sg   cl_n VBN  VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 $ passes VBN at the slow corner too
-XMgo  sg   cl_n VSS  VSS  sg13_lv_nmos w=0.3u l=1u   ng=1  $ weak, turns the sink off after the bus clamp opens
+XMcn  ve   VBN  VSS  VSS  sg13_lv_nmos w=4u   l=8u   ng=1  $ VBN unit of the bias, sinks J
+XMco  ve   VBN  VSS  VSS  sg13_lv_nmos w=4u   l=8u   ng=1  $ second VBN unit
+XMct  ve   VBN  VSS  VSS  sg13_lv_nmos w=4u   l=8u   ng=1  $ third VBN unit
+XMcu  ve   VBN  VSS  VSS  sg13_lv_nmos w=4u   l=8u   ng=1  $ fourth VBN unit
 
 * Bus clamp
 XMsn  CB   cl   ve   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 $ conducts at every VE, small for low injection

@@ -18,18 +18,22 @@ XMp   a    on_n b    VDD  sg13_lv_pmos w={wp} l={l} ng={ng}
 * The coarse NMOS samples as a diode while its gate switch is closed, and the
 * fine PMOS supplies J from VREFP meanwhile. In the fine half-cycle the fine
 * PMOS is the diode, so the cell ends sampling at VE = VDD - VSG(fine at J).
+* Gate switches sit near mid-rail, where a narrow pair barely conducts at the
+* slow corner, so they are 4u wide. The held current still carries the
+* output conductance times the gap between the coarse-phase node and VE,
+* which is 110 to 160 mV at tt.
 .subckt divider_ncell node VREFP c c_n f f_n VDD VSS
-XMc   node gc   VSS  VSS  sg13_lv_nmos w=6u   l=4u   ng=2  $ VGS near VE, J + 20 uA saturated when slow and hot
-XMf   node gf   VDD  VDD  sg13_lv_pmos w=24u  l=1u   ng=4  $ fine unit, wide and short for a fast fine step
+XMc   node gc   VSS  VSS  sg13_lv_nmos w=16u  l=8u   ng=4  $ J + 20 uA saturated at VE when slow and hot
+XMf   node gf   VDD  VDD  sg13_lv_pmos w=24u  l=2u   ng=4  $ fine unit, low gout, VE near the coarse VGS
 
 * Gate switches
-XSc   node gc   c    c_n  VDD VSS divider_switch wn=2u   wp=2u               $ coarse diode, fast enough for the joint loop
-XSr   VREFP gf  c    c_n  VDD VSS divider_switch wn=0.5u wp=0.5u             $ reference, small for low injection
-XSf   node gf   f    f_n  VDD VSS divider_switch wn=2u   wp=2u               $ fine diode, keeps the fine loop pole high
+XSc   node gc   c    c_n  VDD VSS divider_switch wn=4u   wp=4u               $ coarse diode settles when slow
+XSr   VREFP gf  c    c_n  VDD VSS divider_switch wn=4u   wp=4u               $ fine gate reaches VREFP in the coarse half
+XSf   node gf   f    f_n  VDD VSS divider_switch wn=4u   wp=4u               $ fine diode settles when slow
 
 * Hold capacitors
-XCc   gc   VSS  cap_cmim w=14u l=14u                         $ 290 fF, dilutes the drain coupling
-XCf   gf   VDD  cap_cmim w=21u l=21u                         $ 660 fF, dilutes the drain coupling
+XCc   gc   VSS  cap_cmim w=20u l=20u                         $ 590 fF, dilutes the drain coupling
+XCf   gf   VDD  cap_cmim w=26u l=26u                         $ 1 pF, dilutes the drain coupling
 .ends divider_ncell
 
 * ---------------------------------------------------------------------------
@@ -41,20 +45,20 @@ XCf   gf   VDD  cap_cmim w=21u l=21u                         $ 660 fF, dilutes t
 * capacitor. It opens with the coarse switch, before the fine switch closes,
 * so that the fine step absorbs its injection.
 .subckt divider_pcell node VREFP VBN c c_n f f_n VDD VSS
-XMc   node gc   VDD  VDD  sg13_lv_pmos w=48u  l=2u   ng=6  $ VSG near the fine unit, sink saturated in phase 1
-XMf   node gf   VDD  VDD  sg13_lv_pmos w=24u  l=1u   ng=4  $ fine unit, same density as the N cells
-XMs   node gs   VSS  VSS  sg13_lv_nmos w=16u  l=4u   ng=4  $ two VBN units, 2J
+XMc   node gc   VDD  VDD  sg13_lv_pmos w=48u  l=3u   ng=8  $ VSG at J + 10 uA matches the fine unit at J
+XMf   node gf   VDD  VDD  sg13_lv_pmos w=24u  l=2u   ng=4  $ fine unit, same as the N cells
+XMs   node gs   VSS  VSS  sg13_lv_nmos w=8u   l=8u   ng=2  $ two VBN units, 2J
 
 * Gate switches
-XSc   node gc   c    c_n  VDD VSS divider_switch wn=2u   wp=2u               $ coarse diode, as the N cells
-XSr   VREFP gf  c    c_n  VDD VSS divider_switch wn=0.5u wp=0.5u             $ reference, small for low injection
-XSf   node gf   f    f_n  VDD VSS divider_switch wn=2u   wp=2u               $ fine diode, keeps the fine loop pole high
-XSs   VBN  gs   c    c_n  VDD VSS divider_switch wn=0.5u wp=0.5u             $ sink gate, small for low injection
+XSc   node gc   c    c_n  VDD VSS divider_switch wn=4u   wp=4u               $ as the N cells
+XSr   VREFP gf  c    c_n  VDD VSS divider_switch wn=4u   wp=4u               $ as the N cells
+XSf   node gf   f    f_n  VDD VSS divider_switch wn=4u   wp=4u               $ as the N cells
+XSs   VBN  gs   c    c_n  VDD VSS divider_switch wn=1u   wp=1u               $ sink gate, low leakage when fast
 
 * Hold capacitors
-XCc   gc   VDD  cap_cmim w=14u l=14u                         $ 290 fF, dilutes the drain coupling
-XCf   gf   VDD  cap_cmim w=21u l=21u                         $ 660 fF, same as the N cells
-XCs   gs   VSS  cap_cmim w=12u l=12u                         $ 216 fF holds the sink through the transfer
+XCc   gc   VDD  cap_cmim w=26u l=26u                         $ 1 pF, dilutes the drain coupling
+XCf   gf   VDD  cap_cmim w=26u l=26u                         $ 1 pF, same as the N cells
+XCs   gs   VSS  cap_cmim w=20u l=20u                         $ 590 fF, sink droop when fast
 .ends divider_pcell
 
 * ---------------------------------------------------------------------------
@@ -76,17 +80,18 @@ XP4   p4   VREFP VBN p4_c p4_c_n p4_f p4_f_n VDD VSS divider_pcell
 XPR   pr   VREFP VBN pr_c pr_c_n pr_f pr_f_n VDD VSS divider_pcell
 
 * Bus switches
-* Wide because gout times their resistance adds a gain error per transfer.
-XD1   n1   DB   n1_d  n1_d_n  VDD VSS divider_switch wn=16u wp=16u ng=4   $ low resistance at the slow-corner VE
-XD2   n2   DB   n2_d  n2_d_n  VDD VSS divider_switch wn=16u wp=16u ng=4   $ as N1
-XD3   n3   DB   n3_d  n3_d_n  VDD VSS divider_switch wn=16u wp=16u ng=4   $ as N1
-XD4   p4   DB   p4_d  p4_d_n  VDD VSS divider_switch wn=16u wp=16u ng=4   $ as N1
-XDR   pr   DB   pr_d  pr_d_n  VDD VSS divider_switch wn=16u wp=16u ng=4   $ as N1
-XB4   p4   CB   p4_cb p4_cb_n VDD VSS divider_switch wn=16u wp=16u ng=4   $ as N1
-XBR   pr   CB   pr_cb pr_cb_n VDD VSS divider_switch wn=16u wp=16u ng=4   $ as N1
+* Every transfer crosses two of them, and the drop moves the delivering cell
+* off its VE by I x 2R, so they are as wide as the bus capacitance allows.
+XD1   n1   DB   n1_d  n1_d_n  VDD VSS divider_switch wn=64u wp=64u ng=16  $ about 100 Ohm at tt
+XD2   n2   DB   n2_d  n2_d_n  VDD VSS divider_switch wn=64u wp=64u ng=16  $ as N1
+XD3   n3   DB   n3_d  n3_d_n  VDD VSS divider_switch wn=64u wp=64u ng=16  $ as N1
+XD4   p4   DB   p4_d  p4_d_n  VDD VSS divider_switch wn=64u wp=64u ng=16  $ as N1
+XDR   pr   DB   pr_d  pr_d_n  VDD VSS divider_switch wn=64u wp=64u ng=16  $ as N1
+XB4   p4   CB   p4_cb p4_cb_n VDD VSS divider_switch wn=64u wp=64u ng=16  $ as N1
+XBR   pr   CB   pr_cb pr_cb_n VDD VSS divider_switch wn=64u wp=64u ng=16  $ as N1
 
 * Park switches
-XK1   n1   VE   n1_k  n1_k_n  VDD VSS divider_switch wn=2u  wp=2u         $ parked current only, a few mV drop
+XK1   n1   VE   n1_k  n1_k_n  VDD VSS divider_switch wn=2u  wp=2u         $ parked current only, the drop is reversible
 XK2   n2   VE   n2_k  n2_k_n  VDD VSS divider_switch wn=2u  wp=2u         $ as N1
 XK3   n3   VE   n3_k  n3_k_n  VDD VSS divider_switch wn=2u  wp=2u         $ as N1
 XK4   p4   VE   p4_k  p4_k_n  VDD VSS divider_switch wn=2u  wp=2u         $ as N1
@@ -94,7 +99,8 @@ XKR   pr   VE   pr_k  pr_k_n  VDD VSS divider_switch wn=2u  wp=2u         $ as N
 XKB   DB   VE   db_k  db_k_n  VDD VSS divider_switch wn=2u  wp=2u         $ brings the bus to VE between transfers
 
 * Bus capacitor
-* Slows the joint N2 and N3 loop, the fastest in the converter, for phase margin.
+* The joint N2 and N3 loop's margin at slow is set by the coarse gate switch,
+* and this capacitor moves it by less than a degree.
 XCdb  DB   VSS  cap_cmim w=26u l=26u                         $ 1 pF
 
 .ends divider

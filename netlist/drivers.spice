@@ -62,6 +62,18 @@ XMn2  q_n  q    VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ 30 fF output
 XMp2  q_n  q    VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ twice the NMOS for equal edges
 .ends drivers_release
 
+* Same stage with ten times the capacitor, about 25 ns
+.subckt drivers_release_long a q q_n VDD VSS
+XMp   p    a    VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ a few kohm, small beside the resistor
+XR    p    x    VSS  rppd w=0.5u l=68u                        $ 35 kohm, sets the release delay
+XMn   x    a    VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1  $ empties the capacitor within 1 ns
+XC    x    VSS  cap_cmim w=26u l=26u                          $ 1 pF, with the resistor 0.7 RC near 25 ns
+XMn1  q    x    VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ 30 fF output, trips near mid-supply
+XMp1  q    x    VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ twice the NMOS for equal edges
+XMn2  q_n  q    VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ 30 fF output
+XMp2  q_n  q    VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ twice the NMOS for equal edges
+.ends drivers_release_long
+
 * ---------------------------------------------------------------------------
 * Phase generator
 * ---------------------------------------------------------------------------
@@ -139,13 +151,15 @@ Xp4_cb  c_p4   p4_cb  p4_cb_n  VDD VSS drivers_release
 Xmr_in  i_mr   mr_in  mr_in_n  VDD VSS drivers_release
 
 * IREF steering
-* trk is the complement of iref_d, so the bias stops tracking as soon as
-* IREF leaves it and tracks again once iref_d has released.
+* VBN holds on its capacitor while IREF is in the divider. The diode node
+* falls to ground meanwhile and needs about 20 ns to come back once IREF
+* returns, so tracking resumes only after the long release, well inside the
+* coarse half in which P4 or PR copies VBN.
 XMn6  d_iref_n d_iref VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ one release input
 XMp6  d_iref_n d_iref VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
 Xiref_d d_iref   iref_d iref_d_n VDD VSS drivers_release
 Xiref_b d_iref_n iref_b iref_b_n VDD VSS drivers_release
-Xtrk    iref_d_n trk    trk_n    VDD VSS drivers_buffer
+Xtrk    d_iref   trk_n  trk      VDD VSS drivers_release_long
 
 * Park drives
 Xn1_k   k_n1   n1_k   n1_k_n   VDD VSS drivers_buffer
