@@ -42,9 +42,11 @@ reach after three of them.
    2u/2u devices, so the corrected replica sat at another VE than the
    bench's ideal cells and the trip search ran off its range (offset
    printed as 999). The bench now makes both lines from the bias block's
-   unit devices at J. At tt it gives an offset of -9.5 nA, a delay of
-   6.6 ns and the bus 7.3 mV from VE at the decision (comparator bench,
-   tt, nominal devices).
+   unit devices at J. At tt it then gave an offset of -9.5 nA, a delay
+   of 6.6 ns and the bus 7.3 mV from VE at the decision (comparator
+   bench, tt, nominal devices). The 3-sigma offset of 20 samples was
+   -78 nA at slow until the replica sinks were kept on VBN (section 2.2),
+   after which it is -24 to +50 nA (sign-off run of 25 December 2026).
 
 1.5 Residue lost in the input memory
    Code 168 for 27.3 uA comes from residue lost before bit 5 was decided.
@@ -62,9 +64,12 @@ reach after three of them.
 1.6 Supply step between auto-zero and decision
    With ideal cells (no output conductance) and the 100 mV step placed
    between the auto-zero and the clamp release, the comparator bench's
-   trip search runs off its 256 nA range (step_shift_na printed as 999),
-   although the replica stage was added for that case. The whole
-   converter is run on the same case by the step_decision bench.
+   trip search runs off its 256 nA range at tt and slow (step_shift_na
+   printed as 999; 10.5 nA at fast), although the replica stage was
+   added for that case. The whole converter is run on the same case by
+   the step_decision bench, whose code moves by 4 LSB at tt and 20 LSB
+   at slow (sign-off run of 25 December 2026). Part of that shift is the
+   memory output conductance of the design review's finding F1.
 
 1.7 Sampling loops short of phase margin
    The loops bench breaks each cell's sampling loop at its gate switch
@@ -93,26 +98,24 @@ reach after three of them.
    a row), each against the
    present netlist (divider bench, error_40u_pct / error_20u_pct).
 
-   ===  ===========================================  ================  ================  ================
-   No.  Change                                       tt                slow              fast
-   ===  ===========================================  ================  ================  ================
-   11   N2 and N3 coarse 7u, N1 5u                   +0.675 / +0.163   -2.137 / -5.491   -0.191 / +0.907
-   12   11 with a 0.5 pF fine capacitor              +0.120 / -0.036   not run           not run
-   13   11 with a 0.27 pF fine capacitor             -0.116 / -0.191   -0.900 / -1.805   not run
-   14-  12 or 13 with a 3u/5u or 3.5u/4.5u fine      -0.179 to +0.103  not run           not run
-   16   switch (three variants, range given)         / -0.210 to
-                                                     -0.029
-   17   every N coarse 12u                           -0.209 / +0.165   +0.035 / -0.958   -0.908 / +1.146
-   18   N1 coarse 11u alone                          -0.326 / +0.419   -0.072 / -0.678   -0.910 / +1.757
-   19   fine switch 3.5u/4.5u alone                  -0.579 / +0.226   -0.463 / -1.017   -1.257 / +1.360
-   20   0.5 pF fine capacitor                        worse than the netlist at its worst corner
-   21   1.9 pF fine capacitor                        worse than the netlist at its worst corner
-   22   P coarse 64u                                 worse than the netlist at its worst corner
-   23   N coarse hold capacitor changed              worse than the netlist at its worst corner
-   24   P coarse hold capacitor changed              worse than the netlist at its worst corner
-   25   N coarse 32u/16u                             worse than the netlist at its worst corner
-   26   P sink 16u/16u                               worse than the netlist at its worst corner
-   ===  ===========================================  ================  ================  ================
+   =====  ====================================  =================  =================  =================
+   No.    Change                                tt                 slow               fast
+   =====  ====================================  =================  =================  =================
+   11     N2 and N3 coarse 7u, N1 5u            +0.675 / +0.163    -2.137 / -5.491    -0.191 / +0.907
+   12     11 with a 0.5 pF fine capacitor       +0.120 / -0.036    not run            not run
+   13     11 with a 0.27 pF fine capacitor      -0.116 / -0.191    -0.900 / -1.805    not run
+   14-16  12 or 13 with a 3u/5u or 3.5u/4.5u    -0.179 to +0.103   not run            not run
+          fine switch (three variants)          / -0.210 to
+                                                -0.029
+   17     every N coarse 12u                    -0.209 / +0.165    +0.035 / -0.958    -0.908 / +1.146
+   18     N1 coarse 11u alone                   -0.326 / +0.419    -0.072 / -0.678    -0.910 / +1.757
+   19     fine switch 3.5u/4.5u alone           -0.579 / +0.226    -0.463 / -1.017    -1.257 / +1.360
+   =====  ====================================  =================  =================  =================
+
+   Attempts 20 to 26 were each worse than the netlist at its worst corner:
+   a fine capacitor of 0.5 pF (20) or 1.9 pF (21), a 64u P coarse device
+   (22), changed N (23) or P (24) coarse hold capacitors, a 32u/16u N
+   coarse device (25) and a 16u/16u P sink (26).
 
    The rows stay unmet and listed. The fine-step injection is not the
    main error: the fine gates step by 0.1 to 0.6 mV (20 to 120 nA). At the
@@ -144,17 +147,20 @@ reach after three of them.
    capacitor, so the fine loop rang against the photodiode. Five attempts
    follow (subtraction bench, held_mr_ua minus 27.3 uA).
 
-   ===  ===========================================================  ============================
-   No.  Change                                                       Held error
-   ===  ===========================================================  ============================
-   1    fine PMOS 60u/2u (2.5 units), 2 pF fine capacitor, 64u bus   +836 nA, fine loop unsettled
-   2    fine switch 8u, reference switch 4u                          -198 nA
-   3    half-size dummies on the fine gate, 2 pF coarse capacitor,   -58 nA, slow -300 nA
-        4u coarse and 16u reference switches, 1.5 pF fine capacitor
-   4    coarse NMOS 10u/4u, fine switch 6u with 3u dummies, park     -47 nA, slow -206, fast -20
-        PMOS at the unit's 2u length
-   5    coarse memory as a self-cascode pair on one gate             -38 nA, slow -174, fast -4
-   ===  ===========================================================  ============================
+   ====  ==================================================  ========================
+   No.   Change                                              Held error
+   ====  ==================================================  ========================
+   1     fine PMOS 60u/2u (2.5 units), 2 pF fine capacitor,  +836 nA, fine loop
+         64u bus switch                                      unsettled
+   2     fine switch 8u, reference switch 4u                 -198 nA
+   3     half-size dummies on the fine gate, 2 pF coarse     -58 nA, slow -300 nA
+         capacitor, 4u coarse and 16u reference switches,
+         1.5 pF fine capacitor
+   4     coarse NMOS 10u/4u, fine switch 6u with 3u          -47 nA, slow -206 nA,
+         dummies, park PMOS at the unit's 2u length          fast -20 nA
+   5     coarse memory as a self-cascode pair on one gate    -38 nA, slow -174 nA,
+                                                             fast -4 nA
+   ====  ==================================================  ========================
 
    Attempt 5 is the netlist. The self-cascode halves the coarse output
    conductance (4.5, 6.0 and 3.4 uS at tt, slow and fast). What is left is
@@ -200,19 +206,28 @@ reach after three of them.
    The row is missed at tt after the attempts below (conversion bench,
    first conversion after reset, tt, ideal 174.72).
 
-   ===  ============================================================  ====
-   No.  Change                                                        Code
-   ===  ============================================================  ====
-   1    comparator clamp replica on the cells' units (note 1.3)       168
-   2    MR's fine step removed (note 3.1), replica sinks kept on VBN  168
-        (note 2.2), 500 ps sequencer clock-to-Q
-   3    VBN also held while P4 or PR samples (note 1.8)               160
-   4    VBN tracking resumed after a 25 ns release (note 1.8)         168
-   ===  ============================================================  ====
+   ====  ============================================================  =====
+   No.   Change                                                        Code
+   ====  ============================================================  =====
+   1     comparator clamp replica on the cells' units (section 1.3)    168
+   2     MR's fine step removed (section 3.1), replica sinks kept on   168
+         VBN (section 2.2), 500 ps sequencer clock-to-Q
+   3     VBN also held while P4 or PR samples (section 1.8)            160
+   4     VBN tracking resumed after a 25 ns release (section 1.8)      168
+   ====  ============================================================  =====
 
    With attempt 4 a second conversion right after the first gives 180
    (two back-to-back conversions, tt), so the error is not only the
-   empty hold capacitors of note 1.9. Bit 1 decides correctly, and the
+   empty hold capacitors of section 1.9. Bit 1 decides correctly, and the
    halves and the subtractions then carry errors of 0.1 to 1 uA each,
-   for the reasons of notes 2.1 and 3.2. The row stays listed until the
+   for the reasons of sections 2.1 and 3.2. The row stays listed until the
    cells' output conductance and fine-loop settling are reworked.
+
+1.11 Photodiode node far from VE at cycle 0
+   The IN park load is a copy of a cell in its coarse phase, a diode
+   NMOS fed by a fine unit, so IN settles at that diode's VGS rather
+   than at VE. At the start of MR's sampling IN sits 213 mV below VE at
+   tt, 278 mV above at slow and 440 mV below at fast (range_ends bench,
+   sign-off run of 25 December 2026). MR's coarse half pulls the 2 pF
+   node in, but the gap costs settling time. A park load that ends at
+   VE is still to be designed.

@@ -19,34 +19,62 @@ The blocks meet on two buses, the divider bus DB and the comparator bus
 CB, and idle outputs are parked on the virtual-earth line VE.
 
 ```
-            IREF 40 uA                              IN 0..40 uA (2 pF)
-                |                                        |
-        +-------+-------+                         +------+------+
-        |     bias      |--- VREFP, VBN, VE ----->| input_memory|
-        | mirror, lines |                         |  MR (S2I N) |
-        +-------+-------+                         +------+------+
-                | d_iref                                 | c_mr
-                v                                        v
-   DB  ===+=====+=====+=====+=====+====       CB  ====+==+=====+=========
-          |     |     |     |     |                   |        |
-         N1    N2    N3    P4    PR ------ pr_cb -----+       +----------+
-        (S2I N cells)  (S2I P cells)--- p4_cb --------+       |comparator|--- CMPO
-                  divider                                     +----------+     |
-                                                                               v
-   CLK, RST_N, START --> sequencer (SystemVerilog, d_cosim) --> drivers --> switch drives
-                              |
-                              +--> CODE[7:0], VALID
+   IREF 40 uA                                                  IN 0..40 uA, 2 pF
+      |                                                              |
++-----+------+  VREFP, VBN, VE                                +------+-------+
+|    bias    |----------------------------------------------->| input_memory |
++-----+------+                                                |  MR, S2I N   |
+      | IREF in bit 1                                         +------+-------+
+      v                                                              |
+DB ===+======+======+======+=======+===========                      |
+             |      |      |       |                                 |
+            N1     N2     N3      P4, PR   (divider, S2I N and P)    |
+                                   |                                 |
+CB ================================+=================================+====
+                                                                     |
+                                                              +------+-------+
+                                                              |  comparator  |--> CMPO
+                                                              +--------------+
+CLK, RST_N, START --> sequencer (SystemVerilog in d_cosim) --> drivers --> switch drives
+                          ^ CMPO    |
+                                    +--> CODE[7:0], VALID
 ```
 
 ## 2 Results
 
-The figures below come from the runs named beside them. Every one is
-simulated from the schematic netlists (no layout is drawn yet), with
-junction areas and estimated wire loads. Only a `signoff run` that ends
-in SIGNOFF PASS is a sign-off; until then the items in signoff/pending
-stand open.
+The figures below come from the sign-off run of 25 December 2026
+(`signoff run signoff/firm_halver.toml` on a clean clone, verdict
+SIGNOFF OPEN), on the schematic netlists with junction areas and
+estimated wire loads. No layout is drawn yet. Nominal devices unless
+samples are given. Only a run that ends in SIGNOFF PASS is a sign-off;
+until then the items in signoff/pending stand open.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow | fast | State |
+|-----|-------|----|------|------|-------|
+| conversion_27u3, code error for 27.3 uA | within 1 LSB | -6.72 LSB (168) | -26.72 LSB (148) | -2.72 LSB (172) | missed |
+| supply_current | at most 480 uA | 375 uA | | | met |
+| transfer_typical, worst of six inputs | at most 1 LSB | 4.64 LSB | | | missed |
+| zero_scale, 0 uA | within 1 LSB | 0 | 0 | +1 | met |
+| full_scale, 39.8 uA | within 1 LSB | +0.28 | -0.72 | +0.28 | met |
+| supply_step, 100 mV at cycle 40 | within 1 LSB | 12 LSB | 28 LSB | | missed |
+| divider_20u, 10 samples | within 0.2 % | +0.20 to +0.32 % | -1.20 to -0.65 % | +1.26 to +1.47 % | missed |
+| divider_40u, 10 samples | within 0.2 % | -0.59 to -0.52 % | -0.77 to +0.39 % | -1.28 to -1.18 % | missed |
+| sampling_loop_stability | at least 60 deg | 80.2 deg | 46.1 deg | 81.7 deg | missed |
+| comparator_delay, 40 nA | at most 50 ns | 6.9 ns | 23.2 ns | 9.1 ns | met |
+| comparator_offset, mean and 3 sigma of 20 samples | within 60 nA | -9.6 to +8.9 nA | -24.3 to +50.3 nA | -9.9 to +12.5 nA | met |
+| sequencer_bench, sequencer_codes, sequencer_reset | 0 failures, 256 codes, 0 unknown | 0, 256, 0 | | | met |
+| hold_droop (project row) | within 2 nA | 175 nA | 83 nA | 792 nA | missed |
+| subtraction_error (project row) | within 3 nA | -172 nA | -906 nA | +216 nA | missed |
+| step_in_decision (project row), 20.25 uA | within 1 LSB | 4 LSB | 20 LSB | | missed |
+| conversion_slow_hot (project row), ss, 1.08 V, 105 C | within 1 LSB | | -16.72 LSB | | missed |
+| divider_40u_slow_hot (project row), ss, 1.08 V, 105 C | within 0.2 % | | +1.19 % | | missed |
+
+The rows of the real-number model (dnl, inl, model_agreement) and of
+the sequencer's OpenROAD flow are not built yet. The planted fault
+(auto-zero drives of the comparator swapped) is caught by
+comparator_delay at every corner. The causes of the misses and the
+attempts made so far are kept in the design notes.
+
 
 ## 3 Use
 
