@@ -231,3 +231,37 @@ reach after three of them.
    sign-off run of 25 December 2026). MR's coarse half pulls the 2 pF
    node in, but the gap costs settling time. A park load that ends at
    VE is still to be designed.
+
+4 Noise
+-------
+
+4.1 Sampled noise at the last decision (noise_at_decision)
+   The absolute rows allow 1 LSB, and rounding takes 0.5 LSB of it. The
+   other 0.5 LSB is shared as comparator offset 0.25 LSB, division and
+   subtraction errors 0.15 LSB, droop 0.01 LSB and 3-sigma noise
+   0.09 LSB, so the sampled noise at the last decision must stay within
+   0.03 LSB rms (4.7 nA). With 0.3 LSB rms, the figure of the firm-halver
+   architecture (section 8, Budgets), and offset and transfer errors at
+   their shares, a conversion of 27.3 uA would return 176 about one time
+   in five.
+
+   The noise bench runs .noise on every fine sampling loop with the
+   delivering cell live, integrates the frozen gate voltage from 125 kHz
+   to 100 GHz and multiplies it by the fine memory's gm. The first
+   estimate at tt gives 16 to 38 nA rms per transfer and 1.46 LSB rms at
+   the rounding decision of code 255 (noise bench, tt). The fine gate
+   switch, the fine memory and the coarse memory contribute about
+   equally, so each transfer is close to kT/C of the 1 pF fine hold
+   capacitor times a fine gm of 186 uS (gm/Id of 9 at J).
+
+   The held noise is about sqrt(kT gm / tau) with tau = C/gm, and tau
+   must stay near 7 ns for the fine step to settle in a 50 ns half-cycle.
+   A fine memory in strong inversion (gm/Id of 4 at 20 uA) would still
+   hold about 7 nA per transfer. Each division reaches the rounding
+   decision with a weight of nearly 2, and nine divisions and eight
+   subtractions add about 11 times the per-transfer noise, which is
+   0.5 LSB rms. The row is missed after one attempt (the cells as built),
+   and at this clock and bias no sizing of the cells closes it. Lower
+   cell bias, fewer transfers per bit or a longer cycle would each have
+   to change the architecture.
+

@@ -58,9 +58,10 @@ R10   gout times VE difference uses up    serious   gout at most 0.5 uS and VE  
 R11   Fine-step injection is not          serious   P4 samples MR - PR and MR samples     subtraction (error_na)          -172 nA at tt, open
       cancelled in the subtraction                  P4; MR's fine switch has half-size
                                                     dummies
-R12   Sampled noise near 1 LSB rms at     serious   Low cell gm, long fine time           a .noise estimate of every      not built
-      the last decisions                            constants, budget 0.3 LSB rms at the  sampling loop, not built
-                                                    last decision
+R12   Sampled noise near 1 LSB rms at     serious   None found. The estimate gives 16 to  noise (decision_lsb_rms), a     1.46 LSB rms at tt,
+      the last decisions                            38 nA per transfer, and at a 100 ns   .noise estimate of every fine   open
+                                                    cycle even strong-inversion fine      sampling loop
+                                                    memories leave about 0.5 LSB rms
 R13   Bus-switch resistance moves the     serious   Wide bus switches (64u/64u, 16        divider (drain_ve_mv)           ran with 10 samples,
       delivering cell off its VE                    fingers). gout x R reaches 2e-3 at                                    budget missed
                                                     slow (finding F1)
@@ -83,10 +84,10 @@ S2    A supply step between auto-zero     serious   Replica push-pull stage on a
       and the decision gives a false                bus clamped and released with CB;     (step_decision bench at 20.25   slow, open
       input to the push-pull stage                  the decision is taken on the          uA)
                                                     difference
-S3    The absolute budget does not close  serious   Rule kept for the budget: offset,     noise_budget (pending)          not built
-      once noise is counted, and                    transfer error, droop and 3-sigma
-      noiseless transients hide it                  sampled noise together within 0.5
-                                                    LSB. Not built yet
+S3    The absolute budget does not close  serious   One budget: offset 0.25, transfer     noise_at_decision (noise        1.46 LSB rms at tt,
+      once noise is counted, and                    errors 0.15, droop 0.01 and 3-sigma   bench)                          open
+      noiseless transients hide it                  noise 0.09 LSB, so noise within 0.03
+                                                    LSB rms in a project row
 ====  ==================================  ========  ====================================  ==============================  ======================
 
 3 Third round

@@ -1,0 +1,87 @@
+noise testbench: sampled noise of every fine sampling loop, estimate at the last decision
+* ===========================================================================
+* noise.sp  sampled noise estimate at the last decision
+* ===========================================================================
+
+.option num_threads=1
+* KLU gives wrong noise figures
+.option sparse
+
+.include sampling_loops.inc
+
+* .noise needs an input with an AC value, and none of the cores has one.
+* This source drives nothing, so only output noise is read.
+Vnoise_input  noise_input  0  dc 0 ac 1
+
+* ---------------------------------------------------------------------------
+* Figures
+* ---------------------------------------------------------------------------
+
+* An S2I cell keeps the noise of its fine phase, because the fine step
+* measures and cancels what the coarse phase froze. The gate voltage of the
+* fine memory is frozen when its switch opens, so its variance is the
+* integral of the closed loop's output noise, and the held current carries
+* gm times its rms. The band starts at 125 kHz, one conversion, because
+* slower noise of a memory device is the same when it samples and when it
+* delivers and cancels. The cell that delivers is live in the loop, so its
+* channel noise counts with the cell that receives.
+.control
+
+* fine loops, the gate they freeze and the memory device that delivers
+set loops = ( n23 p4 n1 pr mr mr_dark p4_cb mr_cb )
+set gates = ( xn23f.xdivider.xn3.gf xp4f.xdivider.xp4.gf xn1f.xdivider.xn1.gf
++ xprf.xdivider.xpr.gf xmrf.xinput.gf xmrdf.xinput.gf xp4bf.xdivider.xp4.gf xmrbf.xinput.gf )
+set devices = ( xn23f.xdivider.xn3.xmf xp4f.xdivider.xp4.xmf xn1f.xdivider.xn1.xmf
++ xprf.xdivider.xpr.xmf xmrf.xinput.xmf xmrdf.xinput.xmf xp4bf.xdivider.xp4.xmf xmrbf.xinput.xmf )
+
+op
+let gms = vector(8)
+let index = 0
+foreach device $devices
+  let gms[index] = @n.{$device}.nsg13_lv_pmos[gm]
+  let index = index + 1
+end
+let gms = abs(gms)
+
+* sampled current per loop, nA rms
+let sigma = vector(8)
+let index = 0
+foreach gate $gates
+  noise v($gate) vnoise_input dec 20 125k 100g
+  let vrms = onoise_total
+  set vrms = "$&vrms"
+  setplot op1
+  let gate_uv = $vrms*1e6
+  let gm_us = gms[index]*1e6
+  let current = gms[index]*$vrms*1e9
+  let sigma[index] = current
+  let index = index + 1
+  set loop = $loops[$&index]
+  echo "{$loop}: gm $&gm_us uS, gate $&gate_uv uV rms"
+  echo "{$loop}_na_rms = $&current"
+end
+
+* Each division adds N3's sample in bit-cycles 0 and 3, half of P4's and
+* N1's, and PR's copy, and inherits half of the division before it. With
+* every bit a 1, the rounding decision carries the input sample, eight
+* residue subtractions and every division k with weight 2 - 2^(k-9).
+* All figures are the full-scale ones of bit 1, the largest currents.
+let division = sqrt(2*sigma[0]^2 + (sigma[1]^2 + sigma[2]^2)/4 + sigma[3]^2)
+let subtraction = sqrt(sigma[6]^2 + sigma[7]^2)
+let weights = 0
+let bit = 1
+while bit le 9
+  let weights = weights + (2 - 2^(bit - 9))^2
+  let bit = bit + 1
+end
+let input = vecmax(sigma[4, 5])
+let decision = sqrt(input^2 + 8*subtraction^2 + weights*division^2)
+let lsb = decision/156.25
+echo "estimate from .noise of each fine sampling loop; transients carry no device noise"
+echo "division_na_rms = $&division"
+echo "subtraction_na_rms = $&subtraction"
+echo "decision_na_rms = $&decision"
+echo "decision_lsb_rms = $&lsb"
+.endc
+
+.end

@@ -68,6 +68,7 @@ until then the items in signoff/pending stand open.
 | step_in_decision (project row), 20.25 uA | within 1 LSB | 4 LSB | 20 LSB | | missed |
 | conversion_slow_hot (project row), ss, 1.08 V, 105 C | within 1 LSB | | -16.72 LSB | | missed |
 | divider_40u_slow_hot (project row), ss, 1.08 V, 105 C | within 0.2 % | | +1.19 % | | missed |
+| noise_at_decision (project row), estimate from .noise | at most 0.03 LSB rms | 1.46 LSB rms (noise bench, tt, 25 December 2026) | | | missed |
 
 The rows of the real-number model (dnl, inl, model_agreement) and of
 the sequencer's OpenROAD flow are not built yet. The planted fault
