@@ -23,6 +23,8 @@ SHIM_DIR      = $(CURDIR)/$(SEQUENCER_DIR)/shim
 # The stock shim tests output bits with an int shift, which aliases bits
 # 32 to 34 of the 35-bit vector onto bits 0 to 2. A copy with 64-bit
 # shifts is placed first on the source path that vlnggen searches.
+# MAKEFLAGS is cleared for vlnggen so that make -s cannot hide the compile
+# lines in which the copy's path is checked.
 sequencer: $(SEQUENCER_DIR)/sequencer.so
 
 $(SEQUENCER_DIR)/sequencer.so: $(SEQUENCER_RTL) Makefile
@@ -33,7 +35,7 @@ $(SEQUENCER_DIR)/sequencer.so: $(SEQUENCER_RTL) Makefile
 	sed 's/(1 << /(1ULL << /g' $(NGSPICE_SHARE)/scripts/src/verilator_shim.cpp \
 	    > $(SHIM_DIR)/verilator_shim.cpp
 	printf 'setcs sourcepath = ( %s $$sourcepath )\n' $(SHIM_DIR) > $(SEQUENCER_DIR)/.spiceinit
-	cd $(SEQUENCER_DIR) && $(NGSPICE) vlnggen -- --x-initial-edge --top-module sequencer_cosim \
+	cd $(SEQUENCER_DIR) && MAKEFLAGS= $(NGSPICE) vlnggen -- --x-initial-edge --top-module sequencer_cosim \
 	    $(addprefix $(CURDIR)/,$(SEQUENCER_RTL)) < /dev/null > vlnggen.log 2>&1
 	grep -q 'ULL' $(SHIM_DIR)/verilator_shim.cpp
 	grep -q -- '-I$(SHIM_DIR)' $(SEQUENCER_DIR)/vlnggen.log

@@ -297,8 +297,8 @@ Xhmrbf  xprc.xcomparator.mi xprc.xcomparator.ri xprc.xcomparator.rb
 * whose size no longer matches the block's switch fails its loop.
 * Each break injects a series voltage and a shunt current at the gate, one
 * at a time, so that the loading of both sides stays in the loop gain.
-.subckt divider_break drain gate VDD VSS width=4u
-XSg    drain    back     VDD  VSS  VDD  VSS  divider_switch wn={width} wp={width}
+.subckt divider_break drain gate VDD VSS width=4u fingers=1
+XSg    drain    back     VDD  VSS  VDD  VSS  divider_switch wn={width} wp={width} ng={fingers}
 Vinj   forward  back     dc 0 ac 1
 Vgate  forward  gate     0
 Iinj   VSS      forward  dc 0 ac 0
@@ -312,8 +312,8 @@ Iinj   VSS      forward  dc 0 ac 0
 .ends input_memory_break
 
 * N2 and N3, both gates driven alike
-Xbn23_c     xn23c.xdivider.n2   xn23c.xdivider.xn2.gc    vdd 0 divider_break                                     $ copy of the coarse gate switch
-Xbn23_c_n3  xn23c.xdivider.n3   xn23c.xdivider.xn3.gc    vdd 0 divider_break                                     $ copy of the coarse gate switch
+Xbn23_c     xn23c.xdivider.n2   xn23c.xdivider.xn2.gc    vdd 0 divider_break width=16u fingers=4                 $ copy of the coarse gate switch
+Xbn23_c_n3  xn23c.xdivider.n3   xn23c.xdivider.xn3.gc    vdd 0 divider_break width=16u fingers=4                 $ copy of the coarse gate switch
 XRn23_c     xn23c.vrefp         xn23c.xdivider.xn2.gf    vdd 0 vdd 0 divider_switch wn=4u wp=4u                  $ copy of the reference switch
 XRn23_c_n3  xn23c.vrefp         xn23c.xdivider.xn3.gf    vdd 0 vdd 0 divider_switch wn=4u wp=4u                  $ copy of the reference switch
 Xbn23_f     xn23f.xdivider.n2   xn23f.xdivider.xn2.gf    vdd 0 divider_break                                     $ copy of the fine gate switch

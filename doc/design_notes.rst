@@ -84,6 +84,14 @@ reach after three of them.
    MR's long gate switches (1u/0.5u coarse, 0.5u/0.5u fine) are 5.7 and
    14 kohm at tt, and a fine switch four times as wide gives 69.4 degrees.
 
+   The coarse gate switches of N2 and N3 are now 16u with four fingers,
+   and their drive has twice the output stage for the larger load. The
+   joint loop then keeps 67.3 degrees at slow, and the worst loop of the
+   bench is MR's dark coarse loop at 62.9 degrees (loops bench, slow,
+   nominal devices). The fine step absorbs the larger injection, and one
+   division moves by less than 0.1 % of the half at every corner
+   (divider bench, nominal devices, 105 C).
+
 2 Divider
 ---------
 
@@ -222,6 +230,12 @@ reach after three of them.
    halves and the subtractions then carry errors of 0.1 to 1 uA each,
    for the reasons of sections 2.1 and 3.2. The row stays listed until the
    cells' output conductance and fine-loop settling are reworked.
+
+   With the wider N2 and N3 coarse switches of section 1.7 the first
+   conversion gives 166 at tt (conversion bench). Bit 5 flips from 1 to 0,
+   so its residue already sat at the half before the change, and a shift
+   of a few nA in one division decides it. This is not counted as an
+   attempt at the row.
 
 1.11 Photodiode node far from VE at cycle 0
    The IN park load is a copy of a cell in its coarse phase, a diode

@@ -28,10 +28,10 @@ R1    An enable gated with CLK re-closes  serious   Two non-overlapping phases w
 R2    Successive subtraction truncates,   serious   Ninth division to IREF/512 and a      transfer (each input's error),  4.64 LSB worst at tt,
       so 4.95 uA errs by -0.68 LSB                  rounding compare; the code saturates  conversion                      open
       before offset                                 at 255
-R3    The joint N2 and N3 loop is the     serious   1 pF of cap_cmim on the divider bus.  loops (pm_n23_deg)              46.1 deg at slow, 80.2
-      fastest and rings at slow                     The margin at slow is set by the                                      at tt, 81.7 at fast,
-                                                    coarse gate switch instead (Design                                    open
-                                                    notes, section 1.7)
+R3    The joint N2 and N3 loop is the     serious   1 pF of cap_cmim on the divider bus.  loops (pm_n23_deg)              67.3 deg at slow (loops
+      fastest and rings at slow                     The margin at slow is set by the                                      bench), met
+                                                    coarse gate switch, 16u for N2 and
+                                                    N3 (Design notes, section 1.7)
 R4    IN has no current path outside      minor     Park load holds IN near VE in every   range_ends (in_ve_mv)           -213 mV at tt, +278 at
       cycles 0 and 1, so the photodiode             other cycle, make before break                                        slow, -440 at fast,
       rails                                                                                                               open

@@ -22,12 +22,12 @@ XMp   a    on_n b    VDD  sg13_lv_pmos w={wp} l={l} ng={ng}
 * slow corner, so they are 4u wide. The held current still carries the
 * output conductance times the gap between the coarse-phase node and VE,
 * which is 110 to 160 mV at tt.
-.subckt divider_ncell node VREFP c c_n f f_n VDD VSS
+.subckt divider_ncell node VREFP c c_n f f_n VDD VSS coarse_switch=4u coarse_fingers=1
 XMc   node gc   VSS  VSS  sg13_lv_nmos w=16u  l=8u   ng=4  $ J + 20 uA saturated at VE when slow and hot
 XMf   node gf   VDD  VDD  sg13_lv_pmos w=24u  l=2u   ng=4  $ fine unit, low gout, VE near the coarse VGS
 
 * Gate switches
-XSc   node gc   c    c_n  VDD VSS divider_switch wn=4u   wp=4u               $ coarse diode settles when slow
+XSc   node gc   c    c_n  VDD VSS divider_switch wn={coarse_switch} wp={coarse_switch} ng={coarse_fingers} $ coarse diode settles when slow
 XSr   VREFP gf  c    c_n  VDD VSS divider_switch wn=4u   wp=4u               $ fine gate reaches VREFP in the coarse half
 XSf   node gf   f    f_n  VDD VSS divider_switch wn=4u   wp=4u               $ fine diode settles when slow
 
@@ -73,9 +73,11 @@ XCs   gs   VSS  cap_cmim w=20u l=20u                         $ 590 fF, sink droo
 
 * Memory cells
 * N2 and N3 are separate instances so that each has its own mismatch.
+* Their joint coarse loop is the fastest in the converter, and a 4u gate
+* switch (24 kohm at slow) left it 46 degrees of phase margin.
 XN1   n1   VREFP n1_c  n1_c_n  n1_f  n1_f_n  VDD VSS divider_ncell
-XN2   n2   VREFP n23_c n23_c_n n23_f n23_f_n VDD VSS divider_ncell
-XN3   n3   VREFP n23_c n23_c_n n23_f n23_f_n VDD VSS divider_ncell
+XN2   n2   VREFP n23_c n23_c_n n23_f n23_f_n VDD VSS divider_ncell coarse_switch=16u coarse_fingers=4
+XN3   n3   VREFP n23_c n23_c_n n23_f n23_f_n VDD VSS divider_ncell coarse_switch=16u coarse_fingers=4
 XP4   p4   VREFP VBN p4_c p4_c_n p4_f p4_f_n VDD VSS divider_pcell
 XPR   pr   VREFP VBN pr_c pr_c_n pr_f pr_f_n VDD VSS divider_pcell
 

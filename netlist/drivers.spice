@@ -20,13 +20,13 @@ XMp2  q    q_n  VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ twice the NMOS fo
 * Phase-gated drives
 * ---------------------------------------------------------------------------
 
-.subckt drivers_gated en phase q q_n VDD VSS
-XMn1  q_n  phase m    VSS  sg13_lv_nmos w=1u    l=0.13u ng=1  $ stacked pair at twice the inverter width
-XMn2  m    en    VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1  $ enable settles first, so it sits at the rail
-XMp1  q_n  phase VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ the prompt edge, one device into 30 fF
-XMp2  q_n  en    VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ same as the phase device
-XMn3  q    q_n   VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ 30 fF output
-XMp3  q    q_n   VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ twice the NMOS for equal edges
+.subckt drivers_gated en phase q q_n VDD VSS scale=1
+XMn1  q_n  phase m    VSS  sg13_lv_nmos w={1u*scale}   l=0.13u ng=1  $ stacked pair at twice the inverter width
+XMn2  m    en    VSS  VSS  sg13_lv_nmos w={1u*scale}   l=0.13u ng=1  $ enable settles first, so it sits at the rail
+XMp1  q_n  phase VDD  VDD  sg13_lv_pmos w={1u*scale}   l=0.13u ng=1  $ the prompt edge, one device into 30 fF
+XMp2  q_n  en    VDD  VDD  sg13_lv_pmos w={1u*scale}   l=0.13u ng=1  $ same as the phase device
+XMn3  q    q_n   VSS  VSS  sg13_lv_nmos w={0.5u*scale} l=0.13u ng=1  $ 30 fF output
+XMp3  q    q_n   VDD  VDD  sg13_lv_pmos w={1u*scale}   l=0.13u ng=1  $ twice the NMOS for equal edges
 .ends drivers_gated
 
 * Either of two enables, each with its own phase
@@ -129,7 +129,7 @@ XMp5  either either_n VDD VDD sg13_lv_pmos w=1u    l=0.13u ng=1  $ twice the NMO
 
 * Coarse and fine drives
 Xn1_c   s_n1   phi1  n1_c   n1_c_n   VDD VSS drivers_gated
-Xn23_c  s_n23  phi1  n23_c  n23_c_n  VDD VSS drivers_gated
+Xn23_c  s_n23  phi1  n23_c  n23_c_n  VDD VSS drivers_gated scale=2  $ N2 and N3 coarse switches at 16u, about 70 fF
 Xp4_c   s_p4   phi1  p4_c   p4_c_n   VDD VSS drivers_gated
 Xpr_c   s_pr   phi1  pr_c   pr_c_n   VDD VSS drivers_gated
 Xn1_f   s_n1   phi2  n1_f   n1_f_n   VDD VSS drivers_gated
