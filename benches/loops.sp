@@ -40,13 +40,16 @@ foreach loop $loops
   let node_{$loop} = v(xb{$loop}.back)
 end
 
-* voltage, then current injection
-ac dec 40 1k 100g
+* Voltage, then current injection. Above a few GHz the solution turns
+* erratic, because the 1e9 H chokes leave the matrix badly conditioned,
+* and a false unity crossing appeared at 26 GHz. The sweep ends at 1 GHz,
+* more than thirty times above the fastest loop's unity gain.
+ac dec 40 1k 1g
 foreach loop $breaks
   alter @v.xb{$loop}.vinj[acmag] = 0
   alter @i.xb{$loop}.iinj[acmag] = 1
 end
-ac dec 40 1k 100g
+ac dec 40 1k 1g
 
 * phase margin at every downward unity crossing, the smallest kept
 let pms = vector(16)
@@ -100,7 +103,7 @@ foreach loop $loops
     let pm = -1e9
   end
   if pm > 1e8 & copied = 1
-    echo "{$loop}: loop gain never falls through unity, $&gain0 dB at 1 kHz, $&gainn dB at 100 GHz"
+    echo "{$loop}: loop gain never falls through unity, $&gain0 dB at 1 kHz, $&gainn dB at 1 GHz"
     let pm = -1e9
   end
   if pm < -1e8

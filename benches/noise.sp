@@ -21,7 +21,9 @@ Vnoise_input  noise_input  0  dc 0 ac 1
 * measures and cancels what the coarse phase froze. The gate voltage of the
 * fine memory is frozen when its switch opens, so its variance is the
 * integral of the closed loop's output noise, and the held current carries
-* gm times its rms. The band starts at 125 kHz, one conversion, because
+* gm times its rms. The band ends at 1 GHz, where the hold capacitor has
+* filtered the loop's noise and above which the solution is erratic (see
+* the loops bench). It starts at 125 kHz, one conversion, because
 * slower noise of a memory device is the same when it samples and when it
 * delivers and cancels. The cell that delivers is live in the loop, so its
 * channel noise counts with the cell that receives.
@@ -47,7 +49,7 @@ let gms = abs(gms)
 let sigma = vector(8)
 let index = 0
 foreach gate $gates
-  noise v($gate) vnoise_input dec 20 125k 100g
+  noise v($gate) vnoise_input dec 20 125k 1g
   let vrms = onoise_total
   set vrms = "$&vrms"
   setplot op1

@@ -67,7 +67,7 @@ reach after three of them.
    trip search runs off its 256 nA range at tt and slow (step_shift_na
    printed as 999; 10.5 nA at fast), although the replica stage was
    added for that case. The whole converter is run on the same case by
-   the step_decision bench, whose code moves by 4 LSB at tt and 20 LSB
+   the step_decision bench, whose code moves by 5 LSB at tt and 20 LSB
    at slow (sign-off run of 25 December 2026). Part of that shift is the
    memory output conductance of the design review's finding F1.
 
@@ -80,7 +80,7 @@ reach after three of them.
    the gate switch resistance, not the bus capacitance. The 4u coarse
    switch of N2 and N3 is 23.8 kohm at slow, where its node sits at
    0.55 V on a 1.08 V supply at -40 C, and 1 pF more on DB moves the
-   margin by only 0.3 degrees, while a 16u switch gives 76.7 degrees.
+   margin by only 0.3 degrees.
    MR's long gate switches (1u/0.5u coarse, 0.5u/0.5u fine) are 5.7 and
    14 kohm at tt, and a fine switch four times as wide gives 69.4 degrees.
 
@@ -91,6 +91,14 @@ reach after three of them.
    nominal devices). The fine step absorbs the larger injection, and one
    division moves by less than 0.1 % of the half at every corner
    (divider bench, nominal devices, 105 C).
+
+   The first sign-off run with the wider switches failed the row at tt
+   with -361 degrees. P4's fine loop showed a unity crossing at 26 GHz,
+   where the AC solution scatters from point to point because the 1e9 H
+   chokes of the bench leave the matrix badly conditioned. The loop gain
+   is clean up to 2 GHz and falls below 0.01 there. The loops bench now
+   sweeps to 1 GHz, and the worst loop is 80.9 degrees at tt, 62.9 at
+   slow and 82.6 at fast (loops bench).
 
 2 Divider
 ---------
@@ -241,7 +249,7 @@ reach after three of them.
    The IN park load is a copy of a cell in its coarse phase, a diode
    NMOS fed by a fine unit, so IN settles at that diode's VGS rather
    than at VE. At the start of MR's sampling IN sits 213 mV below VE at
-   tt, 278 mV above at slow and 440 mV below at fast (range_ends bench,
+   tt, 278 mV above at slow and 439 mV below at fast (range_ends bench,
    sign-off run of 25 December 2026). MR's coarse half pulls the 2 pF
    node in, but the gap costs settling time. A park load that ends at
    VE is still to be designed.
@@ -261,9 +269,10 @@ reach after three of them.
 
    The noise bench runs .noise on every fine sampling loop with the
    delivering cell live, integrates the frozen gate voltage from 125 kHz
-   to 100 GHz and multiplies it by the fine memory's gm. The first
-   estimate at tt gives 16 to 38 nA rms per transfer and 1.46 LSB rms at
-   the rounding decision of code 255 (noise bench, tt). The fine gate
+   to 1 GHz and multiplies it by the fine memory's gm. The first
+   estimate gives 12 to 36 nA rms per transfer and 1.37 LSB rms at the
+   rounding decision of code 255 at tt, 1.24 at slow and 1.42 at fast
+   (noise bench). The fine gate
    switch, the fine memory and the coarse memory contribute about
    equally, so each transfer is close to kT/C of the 1 pF fine hold
    capacitor times a fine gm of 186 uS (gm/Id of 9 at J).

@@ -33,7 +33,7 @@ R3    The joint N2 and N3 loop is the     serious   1 pF of cap_cmim on the divi
                                                     coarse gate switch, 16u for N2 and
                                                     N3 (Design notes, section 1.7)
 R4    IN has no current path outside      minor     Park load holds IN near VE in every   range_ends (in_ve_mv)           -213 mV at tt, +278 at
-      cycles 0 and 1, so the photodiode             other cycle, make before break                                        slow, -440 at fast,
+      cycles 0 and 1, so the photodiode             other cycle, make before break                                        slow, -439 at fast,
       rails                                                                                                               open
 R5    The decision reaches more than one  serious   One decision flop; bit register and   sequencer testbench (failures,  0 failures, 256 codes
       flop, so a marginal decision is               subtraction enables derived a cycle   codes_checked)
@@ -55,11 +55,11 @@ R9    VALID strobes only on a changed     serious   VALID after every conversion
 R10   gout times VE difference uses up    serious   gout at most 0.5 uS and VE            divider (ve_diff_mv)            ran with 10 samples,
       the per-division budget                       differences within 2 mV are targets;                                  budget missed
                                                     both are missed (finding F1)
-R11   Fine-step injection is not          serious   P4 samples MR - PR and MR samples     subtraction (error_na)          -172 nA at tt, open
+R11   Fine-step injection is not          serious   P4 samples MR - PR and MR samples     subtraction (error_na)          -166 nA at tt, open
       cancelled in the subtraction                  P4; MR's fine switch has half-size
                                                     dummies
-R12   Sampled noise near 1 LSB rms at     serious   None found. The estimate gives 16 to  noise (decision_lsb_rms), a     1.46 LSB rms at tt,
-      the last decisions                            38 nA per transfer, and at a 100 ns   .noise estimate of every fine   open
+R12   Sampled noise near 1 LSB rms at     serious   None found. The estimate gives 12 to  noise (decision_lsb_rms), a     1.37 LSB rms at tt,
+      the last decisions                            36 nA per transfer, and at a 100 ns   .noise estimate of every fine   open
                                                     cycle even strong-inversion fine      sampling loop
                                                     memories leave about 0.5 LSB rms
 R13   Bus-switch resistance moves the     serious   Wide bus switches (64u/64u, 16        divider (drain_ve_mv)           ran with 10 samples,
@@ -80,11 +80,11 @@ S1    Slow, hot and low supply (ss, 1.08  serious   Project rows at ss, 1.08 V a
       V, 105 C) leaves 30 mV of                     C. No headroom fix yet                conversion_slow_hot             %, open
       saturation margin and no corner
       runs it
-S2    A supply step between auto-zero     serious   Replica push-pull stage on a replica  step_in_decision                4 LSB at tt, 20 at
+S2    A supply step between auto-zero     serious   Replica push-pull stage on a replica  step_in_decision                5 LSB at tt, 20 at
       and the decision gives a false                bus clamped and released with CB;     (step_decision bench at 20.25   slow, open
       input to the push-pull stage                  the decision is taken on the          uA)
                                                     difference
-S3    The absolute budget does not close  serious   One budget: offset 0.25, transfer     noise_at_decision (noise        1.46 LSB rms at tt,
+S3    The absolute budget does not close  serious   One budget: offset 0.25, transfer     noise_at_decision (noise        1.37 LSB rms at tt,
       once noise is counted, and                    errors 0.15, droop 0.01 and 3-sigma   bench)                          open
       noiseless transients hide it                  noise 0.09 LSB, so noise within 0.03
                                                     LSB rms in a project row
@@ -100,17 +100,17 @@ and RC-timed drivers. The findings of their review are kept below.
 ====  ==================================  ========  ====================================  ==============================  ======================
 Ref   Failing case                        Severity  Fix                                   Bench or run                    Ran
 ====  ==================================  ========  ====================================  ==============================  ======================
-F1    Memory output conductance is 3 to   serious   MR's coarse memory became a self-     supply_step (code_shift_lsb),   12 LSB at tt, 28 at
+F1    Memory output conductance is 3 to   serious   MR's coarse memory became a self-     supply_step (code_shift_lsb),   14 LSB at tt, 30 at
       33 times the 0.5 uS budget, so a              cascode and its fine PMOS runs at     divider (drain_ve_mv)           slow, open
       100 mV supply step moves the code             2.5 units (50 uA). The divider cells
       by 7 to 10 LSB, and gout x bus-               need lower gout or another virtual
       switch R reaches 2e-3 at slow                 earth, which changes the plan
-F2    Switching the clamp replica's sink  serious   Replica sinks stay on VBN and the     conversion (code_error_lsb)     code 168 at tt, open
+F2    Switching the clamp replica's sink  serious   Replica sinks stay on VBN and the     conversion (code_error_lsb)     code 166 at tt, open
       gates onto VBN pulls VBN down by              replica runs at 4J all the time
       109 mV while PR samples its sink,
       so every half is about 114 nA high
       at tt
-F3    The divider bench reads PR at its   minor     Not fixed yet. The subtraction bench  subtraction (held_pr_ua)        -172 nA at tt, open
+F3    The divider bench reads PR at its   minor     Not fixed yet. The subtraction bench  subtraction (held_pr_ua)        -166 nA at tt, open
       own sampled VE and the comparator             reads PR with the real bias,
       bench uses ideal cells, so neither            comparator and CB
       sees F1 or F2

@@ -51,24 +51,24 @@ until then the items in signoff/pending stand open.
 
 | Row | Limit | tt | slow | fast | State |
 |-----|-------|----|------|------|-------|
-| conversion_27u3, code error for 27.3 uA | within 1 LSB | -6.72 LSB (168) | -26.72 LSB (148) | -2.72 LSB (172) | missed |
+| conversion_27u3, code error for 27.3 uA | within 1 LSB | -8.72 LSB (166) | -26.72 LSB (148) | -2.72 LSB (172) | missed |
 | supply_current | at most 480 uA | 375 uA | | | met |
 | transfer_typical, worst of six inputs | at most 1 LSB | 4.64 LSB | | | missed |
 | zero_scale, 0 uA | within 1 LSB | 0 | 0 | +1 | met |
 | full_scale, 39.8 uA | within 1 LSB | +0.28 | -0.72 | +0.28 | met |
-| supply_step, 100 mV at cycle 40 | within 1 LSB | 12 LSB | 28 LSB | | missed |
-| divider_20u, 10 samples | within 0.2 % | +0.20 to +0.32 % | -1.20 to -0.65 % | +1.26 to +1.47 % | missed |
-| divider_40u, 10 samples | within 0.2 % | -0.59 to -0.52 % | -0.77 to +0.39 % | -1.28 to -1.18 % | missed |
-| sampling_loop_stability | at least 60 deg | 80.2 deg | 46.1 deg | 81.7 deg | missed |
+| supply_step, 100 mV at cycle 40 | within 1 LSB | 14 LSB | 30 LSB | | missed |
+| divider_20u, 10 samples | within 0.2 % | +0.09 to +0.19 % | -1.40 to -0.87 % | +1.09 to +1.33 % | missed |
+| divider_40u, 10 samples | within 0.2 % | -0.61 to -0.55 % | -0.63 to -0.34 % | -1.33 to -1.22 % | missed |
+| sampling_loop_stability | at least 60 deg | 80.9 deg | 62.9 deg | 82.6 deg | met |
 | comparator_delay, 40 nA | at most 50 ns | 6.9 ns | 23.2 ns | 9.1 ns | met |
 | comparator_offset, mean and 3 sigma of 20 samples | within 60 nA | -9.6 to +8.9 nA | -24.3 to +50.3 nA | -9.9 to +12.5 nA | met |
 | sequencer_bench, sequencer_codes, sequencer_reset | 0 failures, 256 codes, 0 unknown | 0, 256, 0 | | | met |
 | hold_droop (project row) | within 2 nA | 175 nA | 83 nA | 792 nA | missed |
-| subtraction_error (project row) | within 3 nA | -172 nA | -906 nA | +216 nA | missed |
-| step_in_decision (project row), 20.25 uA | within 1 LSB | 4 LSB | 20 LSB | | missed |
+| subtraction_error (project row) | within 3 nA | -166 nA | -874 nA | +224 nA | missed |
+| step_in_decision (project row), 20.25 uA | within 1 LSB | 5 LSB | 20 LSB | | missed |
 | conversion_slow_hot (project row), ss, 1.08 V, 105 C | within 1 LSB | | -16.72 LSB | | missed |
 | divider_40u_slow_hot (project row), ss, 1.08 V, 105 C | within 0.2 % | | +1.19 % | | missed |
-| noise_at_decision (project row), estimate from .noise | at most 0.03 LSB rms | 1.46 LSB rms (noise bench, tt, 25 December 2026) | | | missed |
+| noise_at_decision (project row), estimate from .noise | at most 0.03 LSB rms | 1.37 LSB rms | 1.24 LSB rms | 1.42 LSB rms | missed |
 
 The rows of the real-number model (dnl, inl, model_agreement) and of
 the sequencer's OpenROAD flow are not built yet. The planted fault
@@ -112,7 +112,7 @@ package, then calls `make test`.
 |------|----------|
 | netlist/ | one block a file: bias, input_memory, divider, comparator, drivers, and the top level firm_halver |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| benches/ | ngspice decks, one a bench, and the converter measurement script |
+| benches/ | ngspice decks, one a bench, the sampling-loop cores that the loops and noise benches share, and the converter measurement script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the measurement tests, the sequencer testbench and the planted faults |
 | doc/ | block interfaces, the design review table and the design notes |
