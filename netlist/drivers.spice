@@ -51,28 +51,16 @@ XMp5  q    q_n     VDD VDD sg13_lv_pmos w=1u    l=0.13u ng=1  $ twice the NMOS f
 * through the poly resistor when it falls, so the drive closes at once and
 * opens after about 0.7 RC. Resistor and capacitor vary far less over the
 * corners than a starved transistor would.
-.subckt drivers_release a q q_n VDD VSS
+.subckt drivers_release a q q_n VDD VSS hold=8u discharge=0.5u
 XMp   p    a    VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ a few kohm, small beside the resistor
 XR    p    x    VSS  rppd w=0.5u l=68u                        $ 35 kohm, sets the release delay
-XMn   x    a    VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ empties the capacitor within 0.2 ns
-XC    x    VSS  cap_cmim w=8u l=8u                            $ 96 fF, with the resistor 0.7 RC near 3 ns
+XMn   x    a    VSS  VSS  sg13_lv_nmos w={discharge} l=0.13u ng=1  $ empties the capacitor within 0.2 ns, 1 ns for 1 pF at 1u
+XC    x    VSS  cap_cmim w={hold} l={hold}                    $ 96 fF, with the resistor 0.7 RC near 3 ns
 XMn1  q    x    VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ 30 fF output, trips near mid-supply
 XMp1  q    x    VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ twice the NMOS for equal edges
 XMn2  q_n  q    VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ 30 fF output
 XMp2  q_n  q    VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ twice the NMOS for equal edges
 .ends drivers_release
-
-* Same stage with ten times the capacitor, about 25 ns
-.subckt drivers_release_long a q q_n VDD VSS
-XMp   p    a    VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ a few kohm, small beside the resistor
-XR    p    x    VSS  rppd w=0.5u l=68u                        $ 35 kohm, sets the release delay
-XMn   x    a    VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1  $ empties the capacitor within 1 ns
-XC    x    VSS  cap_cmim w=26u l=26u                          $ 1 pF, with the resistor 0.7 RC near 25 ns
-XMn1  q    x    VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ 30 fF output, trips near mid-supply
-XMp1  q    x    VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ twice the NMOS for equal edges
-XMn2  q_n  q    VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ 30 fF output
-XMp2  q_n  q    VDD  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  $ twice the NMOS for equal edges
-.ends drivers_release_long
 
 * ---------------------------------------------------------------------------
 * Phase generator
@@ -159,7 +147,7 @@ XMn6  d_iref_n d_iref VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ one release inp
 XMp6  d_iref_n d_iref VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
 Xiref_d d_iref   iref_d iref_d_n VDD VSS drivers_release
 Xiref_b d_iref_n iref_b iref_b_n VDD VSS drivers_release
-Xtrk    d_iref   trk_n  trk      VDD VSS drivers_release_long
+Xtrk    d_iref   trk_n  trk      VDD VSS drivers_release hold=26u discharge=1u  $ 1 pF, about 25 ns
 
 * Park drives
 Xn1_k   k_n1   n1_k   n1_k_n   VDD VSS drivers_buffer
