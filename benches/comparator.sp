@@ -35,12 +35,23 @@ comparator testbench: delay, offset and bus level with MR and PR attached
 
 Vsup   vdd  0    PWL(0 {vdd} {t5} {vdd} {t5 + 10n} {vdd + step * dvdd})
 Vidd   vdd  vddc 0
+Vidda  vdda vddac 0
+
+* The cell rail sits at the bias block's replica stack, VGS of the N
+* coarse replica plus VSG of a fine unit at J, through 10 Ohm. It ignores
+* the supply step, as a regulator with perfect rejection would.
+Ijr    vdd  nrep 20u
+XMjr   nrep nrep 0   0   sg13_lv_nmos w=8u  l=1u ng=2
+Ijs    psg  0    20u
+XMjs   psg  psg  vdd vdd sg13_lv_pmos w=48u l=1u ng=8
+Evdda  vdda_s 0  vol = 'v(nrep) + v(vdd) - v(psg)'
+Rvdda  vdda_s vdda 10
 
 * bias units at J, as in the bias block
 Ijp    vrefp 0   20u
-XMjp   vrefp vrefp vdd vdd sg13_lv_pmos w=24u l=2u ng=4
+XMjp   vrefp vrefp vdda vdda sg13_lv_pmos w=48u l=1u ng=8
 Ijn    vdd  vbn  20u
-XMjn   vbn  vbn  0   0   sg13_lv_nmos w=4u l=8u ng=1
+XMjn   vbn  vbn  0   0   sg13_lv_nmos w=16u l=4u ng=2
 
 * ---------------------------------------------------------------------------
 * Switch drives
@@ -72,7 +83,7 @@ Rcln   clns  cl_n  1k
 Vjoin  join 0    PWL(0 0 {tjoin} 0 {tjoin + tedge} 1)
 Vpre   pre  0    PWL(0 1 {t4 - 10n} 1 {t4 - 10n + tedge} 0)
 Bmr    cb   0    I = v(join) * (ipr + di + gout * (v(cb) - v(vrefp)))
-Bpr    vdd  cb   I = v(join) * (ipr + gout * (v(vrefp) - v(cb)))
+Bpr    vdda cb   I = v(join) * (ipr + gout * (v(vrefp) - v(cb)))
 Bpre   cb   0    I = v(pre) * v(cb) / 1k
 Cbus   cb   0    1p
 
@@ -80,7 +91,7 @@ Cbus   cb   0    1p
 * Comparator
 * ---------------------------------------------------------------------------
 
-Xdut   cb cmpo vrefp vbn az az_n cl cl_n vddc 0 comparator
+Xdut   cb cmpo vrefp vbn az az_n cl cl_n vddac vddc 0 comparator
 Cout   cmpo 0    10f
 
 * ---------------------------------------------------------------------------
@@ -94,7 +105,7 @@ Cout   cmpo 0    10f
 .csparam tlatch = {tlatch}
 
 .control
-save v(cmpo) v(cb) v(vrefp) v(vdd) i(vidd)
+save v(cmpo) v(cb) v(vrefp) v(vdd) i(vidd) i(vidda)
 let vh     = vddn / 2
 let fail   = 999
 let delay  = vector(2)
@@ -123,6 +134,12 @@ foreach d 40e-9 -40e-9
   meas tran ve  find v(vrefp) at=$&tlatch
   meas tran idd4 avg i(vidd) from=$&tstart to=$&tdec
   meas tran idd5 avg i(vidd) from=$&tdec to=$&tlatch
+  let idda4 = 0
+  let idda5 = 0
+  meas tran idda4 avg i(vidda) from=$&tstart to=$&tdec
+  meas tran idda5 avg i(vidda) from=$&tdec to=$&tlatch
+  let idd4 = idd4 + idda4
+  let idd5 = idd5 + idda5
   let wrong = ((v(cmpo) - vh) * $d lt 0) * (time gt tjoin) * (time lt tlatch)
   let tlast = vecmax(time * wrong)
   let res = fail

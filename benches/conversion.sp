@@ -38,9 +38,9 @@ vinput input_ua 0  {iin * 1e6}
 
 vclk   clk_src   0  pulse(0 {vdd} 100n 200p 200p 49.8n 100n)
 rclk   clk_src   clk  50
-vrst   rst_src   0  pwl(0 0 150n 0 150.2n {vdd})
+vrst   rst_src   0  pwl(0 0 750n 0 750.2n {vdd})
 rrst   rst_src   rst_n  50
-vstart start_src 0  pwl(0 0 250n 0 250.2n {vdd} 350n {vdd} 350.2n 0)
+vstart start_src 0  pwl(0 0 850n 0 850.2n {vdd} 950n {vdd} 950.2n 0)
 rstart start_src start  50
 
 * ---------------------------------------------------------------------------
@@ -54,17 +54,21 @@ xdut vdd 0 in_pin iref_pin clk rst_n start
 .option num_threads=1
 .save v(input_ua) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdd)
 .save v(clk) v(xdut.n1_c) v(xdut.n23_c) v(xdut.p4_c) v(xdut.pr_c) v(xdut.mr_c) v(xdut.az)
+.save v(xdut.p4_cd) v(xdut.p4_cc) v(xdut.mr_ci) v(xdut.mr_cc)
 .save v(xdut.s_n1) v(xdut.s_n23) v(xdut.s_p4) v(xdut.s_pr) v(xdut.s_mr) v(xdut.s_mri_c) v(xdut.az_e)
+.save v(xdut.vdda) v(xdut.vrefp)
 
 .control
 * Start from zero with reset held, because hold capacitors behind open
-* switches leave the operating point without a unique solution.
-tran 1n 8.8u uic
+* switches leave the operating point without a unique solution. VDDA needs
+* about 600 ns to settle when slow, so the first conversion starts at 900 ns.
+tran 1n 9.4u uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata waves.txt v(input_ua) v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + i(vdd) v(xdut.n1_c) v(xdut.n23_c) v(xdut.p4_c) v(xdut.pr_c) v(xdut.mr_c) v(xdut.az)
 + v(xdut.s_n1) v(xdut.s_n23) v(xdut.s_p4) v(xdut.s_pr) v(xdut.s_mr) v(xdut.s_mri_c) v(xdut.az_e)
++ v(xdut.p4_cd) v(xdut.p4_cc) v(xdut.mr_ci) v(xdut.mr_cc) v(xdut.vdda) v(xdut.vrefp)
 .endc
 .end

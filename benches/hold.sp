@@ -1,7 +1,11 @@
-hold bench: MR holding 0, 5, 20 and 40 uA for 7.8 us, output parked
+hold bench: MR holding 0 to 40 uA for 7.8 us, PR holding 5 and 20 uA for 0.8 us
 * ===========================================================================
-* hold.sp  drift of the input memory over a whole conversion
+* hold.sp  drift of the currents held by MR and PR
 * ===========================================================================
+
+.include ../netlist/bias.spice
+.include ../netlist/input_memory.spice
+.include ../netlist/divider.spice
 
 
 * ---------------------------------------------------------------------------
@@ -14,7 +18,7 @@ iref  rsup  iref_pin  40u
 dref  iref_pin rsup  dbench
 
 * IREF stays on the bias, which tracks throughout
-xbias iref_pin db vrefp vbn ve lo hi hi lo hi lo vdd 0 bias
+xbias iref_pin db vdda vrefp vbn ve lo hi hi lo hi lo vdd 0 bias
 vlo   lo    0  0
 vhi   hi    0  {vdd}
 cdb   db    0  1p
@@ -24,9 +28,11 @@ cdb   db    0  1p
 * ---------------------------------------------------------------------------
 
 * Four copies of MR share the drives and the bias. Each samples its own
-* photodiode (cathode at 1.2 V, 2 pF) in cycles 0 and 1, is read into a
-* probe held at the VE line from 300 to 400 ns, parks for 7.8 us, and is
-* read again from 8.2 to 8.3 us.
+* photodiode (cathode at 1.2 V, 2 pF), coarse from the start until VDDA
+* has settled and fine in the cycle after, is read into a probe held at
+* VREFP in cycle 3, parks for 7.8 us, and is read again. The fine cycle
+* starts at t0 + 100 ns.
+.param t0 = 600n
 vpdk  pdk   0  1.2
 .model dbench d(is=1e-15 n=1)
 
@@ -44,12 +50,14 @@ dpd2  in2   pdk  dbench
 dpd3  in3   pdk  dbench
 
 * drive levels, 200 ps edges
-vmrc   mrc_s  0  pwl(0 {vdd} 97n {vdd} 97.2n 0)
-vmrf   mrf_s  0  pwl(0 0 103n 0 103.2n {vdd} 197n {vdd} 197.2n 0)
-vin    in_s   0  pwl(0 {vdd} 203n {vdd} 203.2n 0)
-vink   ink_s  0  pwl(0 0 200n 0 200.2n {vdd})
-vcb    cb_s   0  pwl(0 0 300n 0 300.2n {vdd} 400n {vdd} 400.2n 0 8200n 0 8200.2n {vdd})
-vk     k_s    0  pwl(0 0 200n 0 200.2n {vdd} 300n {vdd} 300.2n 0 403n 0 403.2n {vdd} 8197n {vdd} 8197.2n 0)
+vmrc   mrc_s  0  pwl(0 {vdd} {t0 + 97n} {vdd} {t0 + 97.2n} 0)
+vmrf   mrf_s  0  pwl(0 0 {t0 + 103n} 0 {t0 + 103.2n} {vdd} {t0 + 197n} {vdd} {t0 + 197.2n} 0)
+vin    in_s   0  pwl(0 {vdd} {t0 + 203n} {vdd} {t0 + 203.2n} 0)
+vink   ink_s  0  pwl(0 0 {t0 + 200n} 0 {t0 + 200.2n} {vdd})
+vcb    cb_s   0  pwl(0 0 {t0 + 300n} 0 {t0 + 300.2n} {vdd} {t0 + 400n} {vdd} {t0 + 400.2n} 0
++                    {t0 + 8200n} 0 {t0 + 8200.2n} {vdd})
+vk     k_s    0  pwl(0 0 {t0 + 200n} 0 {t0 + 200.2n} {vdd} {t0 + 300n} {vdd}
++                    {t0 + 300.2n} 0 {t0 + 403n} 0 {t0 + 403.2n} {vdd} {t0 + 8197n} {vdd} {t0 + 8197.2n} 0)
 
 * complementary drives, each through 100 ohm
 emrc   mrc_e   0  mrc_s 0 1
@@ -81,20 +89,87 @@ rinkn  inkn_e  in_k_n  100
 * Input memories and probes
 * ---------------------------------------------------------------------------
 
-xmr0 in0 cb0 ve vrefp mr_c mr_c_n mr_f mr_f_n mr_in mr_in_n mr_cb mr_cb_n mr_k mr_k_n in_k in_k_n vdd 0 input_memory
-xmr1 in1 cb1 ve vrefp mr_c mr_c_n mr_f mr_f_n mr_in mr_in_n mr_cb mr_cb_n mr_k mr_k_n in_k in_k_n vdd 0 input_memory
-xmr2 in2 cb2 ve vrefp mr_c mr_c_n mr_f mr_f_n mr_in mr_in_n mr_cb mr_cb_n mr_k mr_k_n in_k in_k_n vdd 0 input_memory
-xmr3 in3 cb3 ve vrefp mr_c mr_c_n mr_f mr_f_n mr_in mr_in_n mr_cb mr_cb_n mr_k mr_k_n in_k in_k_n vdd 0 input_memory
+* The coarse and reference switches share one drive, and the CB gate
+* switches stay open.
+xmr0 in0 cb0 ve vrefp mr_c mr_c_n mr_c mr_c_n mr_f mr_f_n lo hi lo hi
++ mr_in mr_in_n mr_cb mr_cb_n mr_k mr_k_n in_k in_k_n vdda vdd 0 input_memory
+xmr1 in1 cb1 ve vrefp mr_c mr_c_n mr_c mr_c_n mr_f mr_f_n lo hi lo hi
++ mr_in mr_in_n mr_cb mr_cb_n mr_k mr_k_n in_k in_k_n vdda vdd 0 input_memory
+xmr2 in2 cb2 ve vrefp mr_c mr_c_n mr_c mr_c_n mr_f mr_f_n lo hi lo hi
++ mr_in mr_in_n mr_cb mr_cb_n mr_k mr_k_n in_k in_k_n vdda vdd 0 input_memory
+xmr3 in3 cb3 ve vrefp mr_c mr_c_n mr_c mr_c_n mr_f mr_f_n lo hi lo hi
++ mr_in mr_in_n mr_cb mr_cb_n mr_k mr_k_n in_k in_k_n vdda vdd 0 input_memory
 
-* probes hold each CB at the VE line and read the held current
-eprobe probe 0  ve 0 1
+* probes hold each CB at VREFP and read the held current
+eprobe probe 0  vrefp 0 1
 vprobe0 cb0  probe  0
 vprobe1 cb1  probe  0
 vprobe2 cb2  probe  0
 vprobe3 cb3  probe  0
 
+* ---------------------------------------------------------------------------
+* Reference memory PR
+* ---------------------------------------------------------------------------
+
+* Two copies of PR share drives and the bias. From t0 each is written eight
+* times with its node parked, samples its own source in cycle 8, is read
+* into a probe at VREFP in cycle 10, parks, and is read again in cycle 18,
+* 0.8 us later, which is PR's longest hold in a conversion.
+.param tc    = 100n
+.param th    = 50n
+.param dead  = 3n
+.param rel   = 3n
+.param tedge = 200p
+.func rampup(t1)  {min(max((time - t0 - t1)/tedge, 0), 1)}
+.func win(t1, t2) {rampup(t1) - rampup(t2)}
+.func coarse(n)   {win(n*tc + dead, n*tc + th)}
+.func fine(n)     {win(n*tc + th + dead, (n + 1)*tc)}
+
+.subckt pr_drive control x x_n
+Bx    xs   0    V = vdd*v(control)
+Bn    xns  0    V = vdd*(1 - v(control))
+Rx    xs   x    100
+Rn    xns  x_n  100
+.ends pr_drive
+
+Bprc  prc_e  0  V = coarse(0) + coarse(1) + coarse(2) + coarse(3) + coarse(4) + coarse(5) + coarse(6) + coarse(7) + coarse(8)
+Bprf  prf_e  0  V = fine(0) + fine(1) + fine(2) + fine(3) + fine(4) + fine(5) + fine(6) + fine(7) + fine(8)
+Bprd  prd_e  0  V = win(8*tc, 9*tc + rel)
+Bprb  prb_e  0  V = win(10*tc, 11*tc + rel) + win(18*tc, 19*tc + rel)
+Bprk  prk_e  0  V = 1 - win(8*tc, 9*tc + rel) - win(10*tc, 11*tc + rel) - win(18*tc, 19*tc + rel)
+Xprc  prc_e  pr_c   pr_c_n   pr_drive
+Xprf  prf_e  pr_f   pr_f_n   pr_drive
+Xprd  prd_e  pr_d   pr_d_n   pr_drive
+Xprb  prb_e  pr_b   pr_b_n   pr_drive
+Xprk  prk_e  pr_k   pr_k_n   pr_drive
+
+* sources of 20 and 5 uA, on only while PR samples
+ipr1  pb1   0  pwl(0 0 {t0 + 8*tc - 5n} 0 {t0 + 8*tc} 20u {t0 + 9*tc + 5n} 20u {t0 + 9*tc + 10n} 0)
+ipr2  pb2   0  pwl(0 0 {t0 + 8*tc - 5n} 0 {t0 + 8*tc} 5u {t0 + 9*tc + 5n} 5u {t0 + 9*tc + 10n} 0)
+cpb1  pb1   0  1p
+cpb2  pb2   0  1p
+dpb1  0     pb1  dbench
+dpb2  0     pb2  dbench
+
+* each copy with its own bus, read and park switches, as in the divider
+xpr1  pr1 gc1 gf1 pb1 vrefp vbn pr_c pr_c_n pr_c pr_c_n pr_f pr_f_n vdda vdd 0 divider_pcell
+xsd1  pr1 pb1   pr_d pr_d_n vdd 0 divider_switch wn=64u wp=64u ng=16
+xsb1  pr1 rb1   pr_b pr_b_n vdd 0 divider_switch wn=64u wp=64u ng=16
+xsk1  pr1 ve    pr_k pr_k_n vdd 0 divider_switch wn=2u wp=2u
+xpr2  pr2 gc2 gf2 pb2 vrefp vbn pr_c pr_c_n pr_c pr_c_n pr_f pr_f_n vdda vdd 0 divider_pcell
+xsd2  pr2 pb2   pr_d pr_d_n vdd 0 divider_switch wn=64u wp=64u ng=16
+xsb2  pr2 rb2   pr_b pr_b_n vdd 0 divider_switch wn=64u wp=64u ng=16
+xsk2  pr2 ve    pr_k pr_k_n vdd 0 divider_switch wn=2u wp=2u
+vprobe4 rb1  probe  0
+vprobe5 rb2  probe  0
+
 .option num_threads=1
-.save i(vprobe0) i(vprobe1) i(vprobe2) i(vprobe3)
+.csparam read_start = {t0 + 395n}
+.csparam read_final = {t0 + 8295n}
+.csparam stop       = {t0 + 8300n}
+.csparam pr_start   = {t0 + 1095n}
+.csparam pr_final   = {t0 + 1895n}
+.save i(vprobe0) i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4) i(vprobe5)
 
 .control
 * a measure that fails keeps its old value, so each starts far out of range
@@ -106,15 +181,29 @@ let final0 = -1
 let final1 = -1
 let final2 = -1
 let final3 = -1
-tran 1n 8.3u
-meas tran start0 find i(vprobe0) at=395n
-meas tran start1 find i(vprobe1) at=395n
-meas tran start2 find i(vprobe2) at=395n
-meas tran start3 find i(vprobe3) at=395n
-meas tran final0 find i(vprobe0) at=8295n
-meas tran final1 find i(vprobe1) at=8295n
-meas tran final2 find i(vprobe2) at=8295n
-meas tran final3 find i(vprobe3) at=8295n
+let start4 = 1
+let start5 = 1
+let final4 = -1
+let final5 = -1
+tran 1n 8.9u
+let final = time[length(time) - 1]
+if final < stop - 1e-12
+  echo "transient stopped at $&final"
+  echo "drift_na = 1e9"
+  quit 1
+end
+meas tran start0 find i(vprobe0) at=$&read_start
+meas tran start1 find i(vprobe1) at=$&read_start
+meas tran start2 find i(vprobe2) at=$&read_start
+meas tran start3 find i(vprobe3) at=$&read_start
+meas tran final0 find i(vprobe0) at=$&read_final
+meas tran final1 find i(vprobe1) at=$&read_final
+meas tran final2 find i(vprobe2) at=$&read_final
+meas tran final3 find i(vprobe3) at=$&read_final
+meas tran start4 find i(vprobe4) at=$&pr_start
+meas tran start5 find i(vprobe5) at=$&pr_start
+meas tran final4 find i(vprobe4) at=$&pr_final
+meas tran final5 find i(vprobe5) at=$&pr_final
 
 * MR sinks its current from the probe, so the held current is -i(vprobe)
 let drift0 = (start0 - final0) * 1e9
@@ -140,5 +229,20 @@ echo "drift_5u_na = $&drift1"
 echo "drift_20u_na = $&drift2"
 echo "drift_40u_na = $&drift3"
 echo "drift_na = $&worst"
+
+* PR gives its current into the probe, so the held current is i(vprobe)
+let prdrift1 = (start4 - final4) * 1e9
+let prdrift2 = (start5 - final5) * 1e9
+let prworst = prdrift1
+if abs(prdrift2) > abs(prworst)
+  let prworst = prdrift2
+end
+let prheld1 = start4 * 1e6
+let prheld2 = start5 * 1e6
+echo "pr_held_20u_ua = $&prheld1"
+echo "pr_held_5u_ua = $&prheld2"
+echo "pr_drift_20u_na = $&prdrift1"
+echo "pr_drift_5u_na = $&prdrift2"
+echo "pr_drift_na = $&prworst"
 .endc
 .end

@@ -14,14 +14,20 @@ import sys
 PERIOD = 100e-9
 LSB_PER_AMP = 256 / 40e-6
 RECLOSE_WINDOW = 5e-9
+STEP_BEFORE = 20e-9
+STEP_AFTER = 200e-9
 
 # phase-gated drives and the enables whose end closes their transfer
 GATED_DRIVES = {
     "n1_c":  ["s_n1"],
     "n23_c": ["s_n23"],
     "p4_c":  ["s_p4"],
+    "p4_cd": ["s_p4"],
+    "p4_cc": ["s_p4"],
     "pr_c":  ["s_pr"],
     "mr_c":  ["s_mr", "s_mri_c"],
+    "mr_ci": ["s_mri_c"],
+    "mr_cc": ["s_mr"],
     "az":    ["az_e"],
 }
 
@@ -194,6 +200,62 @@ def cycle_0_levels(table, strobe_times, vdd, node):
     return worst
 
 
+def conversion_start(table, strobe, vdd):
+    """Start of cycle 0 of the conversion whose code the strobe carries."""
+    time = column(table, "time")
+    before = [edge for edge in crossings(time, column(table, "clk"), vdd / 2, +1) if edge <= strobe]
+    if not before:
+        raise MeasureError("no clock edge before the strobe")
+    start = before[-1] - 81 * PERIOD
+    if start < time[0]:
+        raise MeasureError("the conversion starts before the run")
+    return start
+
+
+def peak_to_peak(table, node, start, end):
+    """Largest minus smallest value of a node from start to end."""
+    time = column(table, "time")
+    values = column(table, node)
+    inside = [sample(time, values, start), sample(time, values, end)]
+    first = bisect.bisect_right(time, start)
+    last = bisect.bisect_left(time, end)
+    inside += values[first:last]
+    return max(inside) - min(inside)
+
+
+def step_time(table):
+    """Time at which the supply is halfway through its step."""
+    time = column(table, "time")
+    supply = column(table, "vdd")
+    initial = supply[0]
+    for index in range(1, len(supply)):
+        if abs(supply[index] - initial) >= 0.05:
+            before, after = supply[index - 1] - initial, supply[index] - initial
+            level = math.copysign(0.05, after)
+            share = (level - before) / (after - before)
+            return time[index - 1] + share * (time[index] - time[index - 1])
+    raise MeasureError("the supply never steps by 50 mV")
+
+
+def step_change(table, node, moment):
+    """Change of a node from STEP_BEFORE ahead of moment to STEP_AFTER past it,
+    and its largest signed excursion from the first value in that window."""
+    time = column(table, "time")
+    values = column(table, node)
+    start, end = moment - STEP_BEFORE, moment + STEP_AFTER
+    if start < time[0] or end > time[-1]:
+        raise MeasureError(f"the step window of {node} lies outside the run")
+    reference = sample(time, values, start)
+    change = sample(time, values, end) - reference
+    first = bisect.bisect_right(time, start)
+    last = bisect.bisect_left(time, end)
+    peak = change
+    for value in values[first:last]:
+        if abs(value - reference) > abs(peak):
+            peak = value - reference
+    return change, peak
+
+
 # ---------------------------------------------------------------------------
 # Benches
 # ---------------------------------------------------------------------------
@@ -211,6 +273,11 @@ def figures(bench, table, vdd, inputs):
         result["code_error_lsb"] = errors[0]
         result["idd_ua"] = supply_current(table, found[0][0], vdd) * 1e6
         result["reclose_ns"] = reclose(table, vdd) * 1e9
+        start = conversion_start(table, found[0][0], vdd)
+        bit1 = (start + 2 * PERIOD, start + 7 * PERIOD)
+        result["vdda_bit1_mv"] = peak_to_peak(table, "vdda", *bit1) * 1e3
+        result["vrefp_bit1_mv"] = peak_to_peak(table, "vrefp", *bit1) * 1e3
+        result["vdda_end_v"] = sample(column(table, "time"), column(table, "vdda"), start + 80 * PERIOD - 1e-9)
 
     elif bench == "transfer":
         for current, (_, code), error in zip(inputs, found, errors):
@@ -232,6 +299,12 @@ def figures(bench, table, vdd, inputs):
         result["code_plain"] = found[0][1]
         result["code_stepped"] = found[1][1]
         result["code_shift_lsb"] = found[1][1] - found[0][1]
+        moment = step_time(table)
+        change, peak = step_change(table, "vdda", moment)
+        plain, _ = step_change(table, "vdda", moment - 80 * PERIOD)
+        result["vdda_step_mv"] = change * 1e3
+        result["vdda_step_peak_mv"] = peak * 1e3
+        result["vdda_plain_mv"] = plain * 1e3
 
     else:
         raise MeasureError(f"unknown bench {bench}")

@@ -27,16 +27,16 @@ dref  iref_pin rsup  dbench
 * ---------------------------------------------------------------------------
 
 * photodiode: dark, then 39.8 uA from halfway through the first conversion
-iin   pdk   in_pin    pwl(0 0 4300n 0 4310n 39.8u)
+iin   pdk   in_pin    pwl(0 0 4900n 0 4910n 39.8u)
 cpd   in_pin 0  2p
 dpd   in_pin pdk  dbench
 vpdk  pdk   0  1.2
 
-vstart start_src 0  pwl(0 0 250n 0 250.2n {vdd} 12300n {vdd} 12300.2n 0)
+vstart start_src 0  pwl(0 0 850n 0 850.2n {vdd} 12900n {vdd} 12900.2n 0)
 rstart start_src start  50
 vclk   clk_src   0  pulse(0 {vdd} 100n 200p 200p 49.8n 100n)
 rclk   clk_src   clk  50
-vrst   rst_src   0  pwl(0 0 150n 0 150.2n {vdd})
+vrst   rst_src   0  pwl(0 0 750n 0 750.2n {vdd})
 rrst   rst_src   rst_n  50
 
 * ---------------------------------------------------------------------------
@@ -52,8 +52,9 @@ xdut vdd 0 in_pin iref_pin clk rst_n start
 
 .control
 * Start from zero with reset held, because hold capacitors behind open
-* switches leave the operating point without a unique solution.
-tran 1n 16.60u uic
+* switches leave the operating point without a unique solution. VDDA needs
+* about 600 ns to settle when slow, so the first conversion starts at 900 ns.
+tran 1n 17.20u uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -14,8 +14,9 @@ subtraction bench: 27.3 uA minus the first 20 uA half
 * Timing
 * ---------------------------------------------------------------------------
 
-* Cycles -3 to -1 write every cell with its node parked, so that the bias
-* lines and the hold capacitors start from running levels. MR samples IN
+* VDDA needs about 450 ns to come up from zero, so cycle -3 starts at
+* 500 ns. Cycles -3 to -1 write every cell with its node parked, so that
+* the bias lines and the hold capacitors start from running levels. MR samples IN
 * in cycles 0 and 1, bit 1 runs in cycles 2 to 10 with its bit decided 1,
 * and cycle 11 reads the residue. Phase drives move at the clock edge and
 * enables a clock-to-Q later.
@@ -30,7 +31,7 @@ subtraction bench: 27.3 uA minus the first 20 uA half
 .param dead       = 3n
 .param rel        = 3n
 .param tedge      = 200p
-.param tlead      = 300n
+.param tlead      = 800n
 .param iin        = 27.3u
 .param iref       = 40u
 .param window     = 20n
@@ -73,9 +74,15 @@ Vp4_c   p4_c_on   0  pwl(0 0
 + {coarse_on(-3)} 0 {coarse_on(-3) + tedge} 1 {coarse_off(-1)} 1 {coarse_off(-1) + tedge} 0
 + {coarse_on(3)}  0 {coarse_on(3) + tedge}  1 {coarse_off(3)}  1 {coarse_off(3) + tedge}  0
 + {coarse_on(9)}  0 {coarse_on(9) + tedge}  1 {coarse_off(9)}  1 {coarse_off(9) + tedge}  0)
-Vp4_f   p4_f_on   0  pwl(0 0
+Vp4_cd  p4_cd_on  0  pwl(0 0
++ {coarse_on(-3)} 0 {coarse_on(-3) + tedge} 1 {coarse_off(-1)} 1 {coarse_off(-1) + tedge} 0
++ {coarse_on(3)}  0 {coarse_on(3) + tedge}  1 {coarse_off(3)}  1 {coarse_off(3) + tedge}  0)
+Vp4_fd  p4_fd_on  0  pwl(0 0
 + {fine_on(-1)} 0 {fine_on(-1) + tedge} 1 {fine_off(-1)} 1 {fine_off(-1) + tedge} 0
-+ {fine_on(3)}  0 {fine_on(3) + tedge}  1 {fine_off(3)}  1 {fine_off(3) + tedge}  0
++ {fine_on(3)}  0 {fine_on(3) + tedge}  1 {fine_off(3)}  1 {fine_off(3) + tedge}  0)
+Vp4_cc  p4_cc_on  0  pwl(0 0
++ {coarse_on(9)}  0 {coarse_on(9) + tedge}  1 {coarse_off(9)}  1 {coarse_off(9) + tedge}  0)
+Vp4_fc  p4_fc_on  0  pwl(0 0
 + {fine_on(9)}  0 {fine_on(9) + tedge}  1 {fine_off(9)}  1 {fine_off(9) + tedge}  0)
 Vpr_c   pr_c_on   0  pwl(0 0
 + {coarse_on(-3)} 0 {coarse_on(-3) + tedge} 1 {coarse_off(-1)} 1 {coarse_off(-1) + tedge} 0
@@ -84,16 +91,25 @@ Vpr_f   pr_f_on   0  pwl(0 0
 + {fine_on(-1)} 0 {fine_on(-1) + tedge} 1 {fine_off(-1)} 1 {fine_off(-1) + tedge} 0
 + {fine_on(6)}  0 {fine_on(6) + tedge}  1 {fine_off(6)}  1 {fine_off(6) + tedge}  0)
 
-* MR takes both phases of cycle 0 coarse and both of cycle 1 fine
+* MR takes both phases of cycle 0 coarse and both of cycle 1 fine on IN,
+* and samples CB in cycle 10. In cycles -3 to -1 its node is parked and IN
+* joins it, so the IN gate switches write the gates near VE.
 Vmr_c   mr_c_on   0  pwl(0 0
 + {coarse_on(-3)} 0 {coarse_on(-3) + tedge} 1 {coarse_off(-1)} 1 {coarse_off(-1) + tedge} 0
 + {coarse_on(0)}  0 {coarse_on(0) + tedge}  1 {coarse_off(0)}  1 {coarse_off(0) + tedge}  0
 + {fine_on(0)}    0 {fine_on(0) + tedge}    1 {fine_off(0)}    1 {fine_off(0) + tedge}    0
 + {coarse_on(10)} 0 {coarse_on(10) + tedge} 1 {coarse_off(10)} 1 {coarse_off(10) + tedge} 0)
-Vmr_f   mr_f_on   0  pwl(0 0
+Vmr_ci  mr_ci_on  0  pwl(0 0
++ {coarse_on(-3)} 0 {coarse_on(-3) + tedge} 1 {coarse_off(-1)} 1 {coarse_off(-1) + tedge} 0
++ {coarse_on(0)}  0 {coarse_on(0) + tedge}  1 {coarse_off(0)}  1 {coarse_off(0) + tedge}  0
++ {fine_on(0)}    0 {fine_on(0) + tedge}    1 {fine_off(0)}    1 {fine_off(0) + tedge}    0)
+Vmr_fi  mr_fi_on  0  pwl(0 0
 + {fine_on(-1)}  0 {fine_on(-1) + tedge}  1 {fine_off(-1)}  1 {fine_off(-1) + tedge}  0
 + {coarse_on(1)} 0 {coarse_on(1) + tedge} 1 {coarse_off(1)} 1 {coarse_off(1) + tedge} 0
-+ {fine_on(1)}   0 {fine_on(1) + tedge}   1 {fine_off(1)}   1 {fine_off(1) + tedge}   0
++ {fine_on(1)}   0 {fine_on(1) + tedge}   1 {fine_off(1)}   1 {fine_off(1) + tedge}   0)
+Vmr_cc  mr_cc_on  0  pwl(0 0
++ {coarse_on(10)} 0 {coarse_on(10) + tedge} 1 {coarse_off(10)} 1 {coarse_off(10) + tedge} 0)
+Vmr_fc  mr_fc_on  0  pwl(0 0
 + {fine_on(10)}  0 {fine_on(10) + tedge}  1 {fine_off(10)}  1 {fine_off(10) + tedge}  0)
 
 * bus connections
@@ -110,7 +126,7 @@ Vp4_d   p4_d_on   0  pwl(0 0
 Vpr_d   pr_d_on   0  pwl(0 0
 + {enable(6)} 0 {enable(6) + tedge} 1 {release(6)} 1 {release(6) + tedge} 0)
 Vmr_in  mr_in_on  0  pwl(0 0
-+ {enable(0)} 0 {enable(0) + tedge} 1 {release(1)} 1 {release(1) + tedge} 0)
++ {enable(-3)} 0 {enable(-3) + tedge} 1 {release(1)} 1 {release(1) + tedge} 0)
 Vmr_cb  mr_cb_on  0  pwl(0 0
 + {enable(3)} 0 {enable(3) + tedge} 1 {release(3)}  1 {release(3) + tedge}  0
 + {enable(7)} 0 {enable(7) + tedge} 1 {release(7)}  1 {release(7) + tedge}  0
@@ -167,11 +183,17 @@ Xn1_f   n1_f_on   n1_f   n1_f_n   drive
 Xn23_c  n23_c_on  n23_c  n23_c_n  drive
 Xn23_f  n23_f_on  n23_f  n23_f_n  drive
 Xp4_c   p4_c_on   p4_c   p4_c_n   drive
-Xp4_f   p4_f_on   p4_f   p4_f_n   drive
+Xp4_cd  p4_cd_on  p4_cd  p4_cd_n  drive
+Xp4_fd  p4_fd_on  p4_fd  p4_fd_n  drive
+Xp4_cc  p4_cc_on  p4_cc  p4_cc_n  drive
+Xp4_fc  p4_fc_on  p4_fc  p4_fc_n  drive
 Xpr_c   pr_c_on   pr_c   pr_c_n   drive
 Xpr_f   pr_f_on   pr_f   pr_f_n   drive
 Xmr_c   mr_c_on   mr_c   mr_c_n   drive
-Xmr_f   mr_f_on   mr_f   mr_f_n   drive
+Xmr_ci  mr_ci_on  mr_ci  mr_ci_n  drive
+Xmr_fi  mr_fi_on  mr_fi  mr_fi_n  drive
+Xmr_cc  mr_cc_on  mr_cc  mr_cc_n  drive
+Xmr_fc  mr_fc_on  mr_fc  mr_fc_n  drive
 Xn1_d   n1_d_on   n1_d   n1_d_n   drive
 Xn2_d   n2_d_on   n2_d   n2_d_n   drive
 Xn3_d   n3_d_on   n3_d   n3_d_n   drive
@@ -217,18 +239,20 @@ dpd    in_pin   pdk       dbench
 * Blocks
 * ---------------------------------------------------------------------------
 
-xbias iref_pin db vrefp vbn ve iref_d iref_d_n iref_b iref_b_n trk trk_n vdd 0 bias
+xbias iref_pin db vdda vrefp vbn ve iref_d iref_d_n iref_b iref_b_n trk trk_n vdd 0 bias
 
-xinput in_pin cb ve vrefp mr_c mr_c_n mr_f mr_f_n mr_in mr_in_n mr_cb mr_cb_n
-+ mr_k mr_k_n in_k in_k_n vdd 0 input_memory
+xinput in_pin cb ve vrefp mr_c mr_c_n mr_ci mr_ci_n mr_fi mr_fi_n
++ mr_cc mr_cc_n mr_fc mr_fc_n mr_in mr_in_n mr_cb mr_cb_n
++ mr_k mr_k_n in_k in_k_n vdda vdd 0 input_memory
 
 xdivider db cb ve vrefp vbn n1_c n1_c_n n1_f n1_f_n n23_c n23_c_n n23_f n23_f_n
-+ p4_c p4_c_n p4_f p4_f_n pr_c pr_c_n pr_f pr_f_n n1_d n1_d_n n2_d n2_d_n
++ p4_c p4_c_n p4_cd p4_cd_n p4_fd p4_fd_n p4_cc p4_cc_n p4_fc p4_fc_n
++ pr_c pr_c_n pr_f pr_f_n n1_d n1_d_n n2_d n2_d_n
 + n3_d n3_d_n p4_d p4_d_n pr_d pr_d_n pr_cb pr_cb_n p4_cb p4_cb_n
 + n1_k n1_k_n n2_k n2_k_n n3_k n3_k_n p4_k p4_k_n pr_k pr_k_n db_k db_k_n
-+ vdd 0 divider
++ vdda vdd 0 divider
 
-xcomparator cb cmpo vrefp vbn az az_n cl cl_n vdd 0 comparator
+xcomparator cb cmpo vrefp vbn az az_n cl cl_n vdda vdd 0 comparator
 
 * estimated wire loads of the top level, sequencer input on CMPO
 cw_db     db        0  30f
@@ -238,26 +262,19 @@ cw_iref   iref_pin  0  20f
 cw_ve     ve        0  40f
 cw_vrefp  vrefp     0  40f
 cw_vbn    vbn       0  30f
+cw_vdda   vdda      0  60f
 cw_cmpo   cmpo      0  10f
 
 * ---------------------------------------------------------------------------
 * Probes
 * ---------------------------------------------------------------------------
 
-* Each probe holds CB at the voltage its cell's node had when the fine
-* switch opened, so a read adds no gout error beyond the bus switch.
-Etrack_mr  track_mr  0         xinput.mr    0  1
-Shold_mr   track_mr  held_mr   mr_f_on      0  track
-Chold_mr   held_mr   0         1p
-Ebuffer_mr buffer_mr 0         held_mr      0  1
-Vprobe_mr  buffer_mr tap_mr    0
+* Each probe holds CB at VREFP, the virtual earth at which every receiver
+* ends its sampling, so a read sees the cell as P4 or the comparator would.
+Ebuffer    buffer    0         vrefp        0  1
+Vprobe_mr  buffer    tap_mr    0
 Sprobe_mr  tap_mr    cb        read_mr_on   0  probe
-
-Etrack_pr  track_pr  0         xdivider.pr  0  1
-Shold_pr   track_pr  held_pr   pr_f_on      0  track
-Chold_pr   held_pr   0         1p
-Ebuffer_pr buffer_pr 0         held_pr      0  1
-Vprobe_pr  buffer_pr tap_pr    0
+Vprobe_pr  buffer    tap_pr    0
 Sprobe_pr  tap_pr    cb        read_pr_on   0  probe
 
 Vread_mr   read_mr_on 0  pwl(0 0
@@ -266,10 +283,9 @@ Vread_mr   read_mr_on 0  pwl(0 0
 Vread_pr   read_pr_on 0  pwl(0 0
 + {enable(8)}  0 {enable(8) + tedge}  1 {enable(9)}  1 {enable(9) + tedge}  0)
 
-.model track sw vt=0.5 vh=0.1 ron=1k roff=1e12
 .model probe sw vt=0.5 vh=0.1 ron=1  roff=1e12
 
-.save i(vprobe_mr) i(vprobe_pr) v(cmpo) v(xinput.mr) v(xdivider.pr) v(xdivider.p4)
+.save i(vprobe_mr) i(vprobe_pr) v(cmpo) v(in_pin) v(cb) v(db) v(vrefp)
 
 * ---------------------------------------------------------------------------
 * Figures
@@ -287,12 +303,14 @@ Vread_pr   read_pr_on 0  pwl(0 0
 .csparam pr_end       = {edge(7) - 0.1n}
 .csparam p4_end       = {edge(10) - 0.1n}
 .csparam mr_end       = {edge(11) - 0.1n}
+.csparam mr_coarse_end    = {edge(1) - 0.1n}
+.csparam mr_cb_coarse_end = {coarse_off(10) - 0.1n}
 .csparam stop         = {edge(12) + 1n}
 
 .control
 * The residue moves by about 12 nA between 1 ns and 0.2 ns steps and by
 * under 1 nA below that, so the step is held at 0.1 ns.
-tran 0.02n 1501n 0 0.1n uic
+tran 0.02n 2001n 0 0.1n uic
 let final = time[length(time) - 1]
 if final < stop - 1e-12
   echo "transient stopped at $&final"
@@ -311,14 +329,22 @@ let ve_mr_in = 0
 let ve_pr    = 1
 let ve_p4    = 0
 let ve_mr    = 1
+let c_mr_in  = 1
+let c_mr     = 1
+let ref_in   = 0
+let ref_cb   = 0
 meas tran held     avg i(vprobe_mr) from=$&held_from    to=$&held_to
 meas tran pr_probe avg i(vprobe_pr) from=$&half_from    to=$&half_to
 meas tran residue  avg i(vprobe_mr) from=$&residue_from to=$&residue_to
 meas tran cmpo_end find v(cmpo) at=$&decided_at
-meas tran ve_mr_in find v(xinput.mr)   at=$&mr_in_end
-meas tran ve_pr    find v(xdivider.pr) at=$&pr_end
-meas tran ve_p4    find v(xdivider.p4) at=$&p4_end
-meas tran ve_mr    find v(xinput.mr)   at=$&mr_end
+meas tran ve_mr_in find v(in_pin) at=$&mr_in_end
+meas tran ve_pr    find v(db)     at=$&pr_end
+meas tran ve_p4    find v(cb)     at=$&p4_end
+meas tran ve_mr    find v(cb)     at=$&mr_end
+meas tran c_mr_in  find v(in_pin) at=$&mr_coarse_end
+meas tran c_mr     find v(cb)     at=$&mr_cb_coarse_end
+meas tran ref_in   find v(vrefp)  at=$&mr_coarse_end
+meas tran ref_cb   find v(vrefp)  at=$&mr_cb_coarse_end
 
 * MR sinks from its probe and PR sources into its own
 let half = -pr_probe
@@ -352,10 +378,14 @@ let ve[1]         = ve_pr
 let ve[2]         = ve_p4
 let ve[3]         = ve_mr
 let ve_spread_mv  = 1e3*(vecmax(ve) - vecmin(ve))
+let mr_in_excursion_mv = 1e3*(c_mr_in - ref_in)
+let mr_cb_excursion_mv = 1e3*(c_mr - ref_cb)
 echo "held_mr_ua = $&held_mr_ua"
 echo "held_pr_ua = $&held_pr_ua"
 echo "copy_error_na = $&copy_error_na"
 echo "ve_spread_mv = $&ve_spread_mv"
+echo "mr_in_excursion_mv = $&mr_in_excursion_mv"
+echo "mr_cb_excursion_mv = $&mr_cb_excursion_mv"
 echo "residue_ua = $&residue_ua"
 echo "error_na = $&error_na"
 .endc

@@ -27,17 +27,17 @@ dref  iref_pin rsup  dbench
 * ---------------------------------------------------------------------------
 
 * photodiode: six currents into IN, each changed halfway through the conversion before its own
-iin   pdk   in_pin    pwl(0 0.1u 4300n 0.1u 4310n 4.95u 12300n 4.95u 12310n 10.05u 20300n 10.05u 20310n 19.9u 28300n 19.9u 28310n 20.1u 36300n 20.1u 36310n 39.8u)
+iin   pdk   in_pin    pwl(0 0.1u 4900n 0.1u 4910n 4.95u 12900n 4.95u 12910n 10.05u 20900n 10.05u 20910n 19.9u 28900n 19.9u 28910n 20.1u 36900n 20.1u 36910n 39.8u)
 cpd   in_pin 0  2p
 dpd   in_pin pdk  dbench
 vpdk  pdk   0  1.2
 
 * start held high until the last conversion has begun
-vstart start_src 0  pwl(0 0 250n 0 250.2n {vdd} 44300n {vdd} 44300.2n 0)
+vstart start_src 0  pwl(0 0 850n 0 850.2n {vdd} 44900n {vdd} 44900.2n 0)
 rstart start_src start  50
 vclk   clk_src   0  pulse(0 {vdd} 100n 200p 200p 49.8n 100n)
 rclk   clk_src   clk  50
-vrst   rst_src   0  pwl(0 0 150n 0 150.2n {vdd})
+vrst   rst_src   0  pwl(0 0 750n 0 750.2n {vdd})
 rrst   rst_src   rst_n  50
 
 * ---------------------------------------------------------------------------
@@ -53,8 +53,9 @@ xdut vdd 0 in_pin iref_pin clk rst_n start
 
 .control
 * Start from zero with reset held, because hold capacitors behind open
-* switches leave the operating point without a unique solution.
-tran 1n 48.60u uic
+* switches leave the operating point without a unique solution. VDDA needs
+* about 600 ns to settle when slow, so the first conversion starts at 900 ns.
+tran 1n 49.20u uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

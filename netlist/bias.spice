@@ -1,5 +1,5 @@
 * ===========================================================================
-* bias.spice  reference steering and bias lines from IREF
+* bias.spice  reference steering, bias lines and the VDDA regulator
 * ===========================================================================
 
 * ---------------------------------------------------------------------------
@@ -15,9 +15,8 @@ XMp   a    on_n b    VDD  sg13_lv_pmos w={wp} l={l} ng={ng}
 * Bias
 * ---------------------------------------------------------------------------
 
-* J is IREF/2 (20 uA). VBN is the gate of one NMOS unit (w=4u l=8u) at J,
-* and VREFP the gate of one fine PMOS unit (w=24u l=2u ng=4) at J.
-.subckt bias IREF DB VREFP VBN VE iref_d iref_d_n iref_b iref_b_n trk trk_n VDD VSS
+.subckt bias IREF DB VDDA VREFP VBN VE iref_d iref_d_n iref_b iref_b_n trk trk_n VDD VSS
++ loop_open=0
 
 * IREF steering
 XSd   IREF DB   iref_d iref_d_n VDD VSS bias_switch wn=4u wp=4u ng=2    $ IREF current only, DB sets the voltage
@@ -25,23 +24,77 @@ XSb   IREF dio  iref_b iref_b_n VDD VSS bias_switch wn=4u wp=4u ng=2    $ as the
 
 * VBN diode and track switch
 * While IREF is on the divider the track switch is open and VBN holds on
-* its capacitor, so every sink keeps its current.
-XMd   dio  dio  VSS  VSS  sg13_lv_nmos w=8u  l=8u  ng=2    $ two units, takes the whole of IREF
-XSt   dio  VBN  trk  trk_n VDD VSS bias_switch wn=4u wp=4u                 $ VBN near mid-rail recovers within a coarse half when slow
+* its capacitor, so every J sink and the regulator keep their currents.
+XMd1  dio  dio  VSS  VSS  sg13_lv_nmos w=16u l=4u   ng=2   $ VBN unit
+XMd2  dio  dio  VSS  VSS  sg13_lv_nmos w=16u l=4u   ng=2   $ second unit, the pair takes the whole of IREF
+XSt   dio  VBN  trk  trk_n VDD VSS bias_switch wn=8u wp=8u ng=2        $ several pF of sink gates recover within a coarse half
 XCn   VBN  VSS  cap_cmim w=26u l=26u                         $ 1 pF, holds VBN while IREF is steered
 
-* VREFP replica
+* Set point
+* The sense diode puts vs at VDDA - VSG(J). The replica fine unit copies
+* the sense current at the same VSG and VSD into the N coarse replica, so
+* vm = VGS(N at J) and does not follow VDDA. The loop makes vs = vm.
+XMps  vs   vs   VDDA VDDA sg13_lv_pmos w=48u l=1u   ng=8   $ fine unit
+XMns  vs   VBN  VSS  VSS  sg13_lv_nmos w=16u l=4u   ng=2   $ VBN unit, J at the VE of the cells' sinks
+XMpr  vm   vs   VDDA VDDA sg13_lv_pmos w=48u l=1u   ng=8   $ fine unit
+XMnr  vm   vm   VSS  VSS  sg13_lv_nmos w=8u  l=1u   ng=2   $ N coarse replica
+XCm   vm   VSS  cap_cmim w=26u l=26u                         $ 1 pF, filters VDDA's coupling through the replica's well
+
+* Error amplifier
+* PMOS inputs at 0.27 to 0.42 V. The tail capacitor takes the input
+* signal past the mirror above a few MHz, so the mirror adds no phase.
+XMbn  pb   VBN  VSS  VSS  sg13_lv_nmos w=4u  l=4u   ng=1   $ a quarter of J
+XMbp  pb   pb   VDD  VDD  sg13_lv_pmos w=16u l=2u   ng=2   $ tail reference
+XMt   tail pb   VDD  VDD  sg13_lv_pmos w=32u l=2u   ng=4   $ 9 uA, saturated with 0.18 V when slow
+XCt   tail VSS  cap_cmim w=26u l=26u                         $ 1 pF
+XM1a  ya   vs   tail tail sg13_lv_pmos w=16u l=1u   ng=2   $ weak inversion for gm, bodies on the tail
+XM1b  yb   vm   tail tail sg13_lv_pmos w=16u l=1u   ng=2   $ as M1a
+XM2b  yb   yb   VSS  VSS  sg13_lv_nmos w=2u  l=2u   ng=1   $ small, the mirror pole stays above 100 MHz
+XM2a  ya   yb   VSS  VSS  sg13_lv_nmos w=2u  l=2u   ng=1   $ as M2b
+
+* Start-up
+* With VDDA at zero both inputs sit at VSS and ya would rise only by the
+* input offset. Until VDDA passes a threshold, su pulls vm and ya up from
+* VDD so that the amplifier turns the pass device on at once.
+XMsp  su   pb   VDD  VDD  sg13_lv_pmos w=1u  l=2u   ng=1   $ a fraction of a uA
+XMsd  su   VDDA VSS  VSS  sg13_lv_nmos w=1u  l=1u   ng=1   $ releases su once VDDA passes VTN
+XMsu  VDD  su   vm   VSS  sg13_lv_nmos w=1u  l=1u   ng=1   $ off with su low in operation
+XMsy  VDD  su   ya   VSS  sg13_lv_nmos w=1u  l=1u   ng=1   $ as msu
+
+* Compensation
+* VDDA and ya are the slow nodes. The capacitor integrates at ya for the
+* DC accuracy and the resistor's zero returns the phase at crossover.
+XRz   ya   yz   VSS  rppd w=1u l=120u                        $ 31 kOhm, the loop crosses at 19 to 30 MHz
+XCc   yz   VSS  cap_cmim w=45u l=45u                         $ 3 pF, zero a quarter of the crossover when fast
+
+* Pass device
+* The pass device mirrors a diode at gp, so its gate is driven from a low
+* impedance and the gate pole sits near 200 MHz.
+XM3   gp   ya   VSS  VSS  sg13_lv_nmos w=4u  l=0.5u ng=1   $ 12 to 30 uA, small gate on ya
+XM4   gp   gp   VDD  VDD  sg13_lv_pmos w=24u l=0.13u ng=4  $ a 16th of the pass device
+* The loops bench sets loop_open=1, which shrinks the pass device to one
+* narrow finger, so that a copy outside the block closes the regulator's
+* loop through the bench's injection at the pass gate.
+XM5   VDDA gp   VDD  VDD  sg13_lv_pmos w={384u - 383.85u*loop_open} l=0.13u ng={64 - 63*loop_open} $ 550 uA with 0.156 V when slow
+
+* Decoupling
+* The cells step VDDA's load by up to 40 uA at sampling events. 60 pF
+* keeps the first dip near 4 mV for the loop to recover. Thin oxide is
+* eight times denser than cap_cmim and stays inverted at every corner.
+XCd   VSS  VDDA VSS  VSS  sg13_lv_nmos w=1000u l=5u ng=200 $ 60 pF
+
+* VREFP line
 * Every sampling cell connects a 1 pF fine hold capacitor to VREFP, so the
 * line carries a large capacitor to keep the kick within a few mV.
-XMrn  VREFP VBN VSS  VSS  sg13_lv_nmos w=4u  l=8u  ng=1    $ one unit, J
-XMrp  VREFP VREFP VDD VDD sg13_lv_pmos w=24u l=2u  ng=4    $ fine unit as diode at J
-XCr   VREFP VDD cap_cmim w=40u l=40u                         $ 2.4 pF, absorbs the fine-gate charge sharing
+XMrp  VREFP VREFP VDDA VDDA sg13_lv_pmos w=48u l=1u ng=8   $ fine unit as diode at J
+XMrn  VREFP VBN  VSS  VSS  sg13_lv_nmos w=16u l=4u  ng=2   $ VBN unit, J
+XCr   VREFP VDDA cap_cmim w=40u l=40u                        $ 2.4 pF, absorbs the fine-gate charge sharing
 
 * VE line
 * A fine unit as a diode against a J sink puts the line at VE. It sources
 * parked N-cell currents freely and absorbs up to J from parked P cells.
-XMlp  VE   VE   VDD  VDD  sg13_lv_pmos w=24u l=2u  ng=4    $ fine unit, line at the VE density
-XMln  VE   VBN  VSS  VSS  sg13_lv_nmos w=4u  l=8u  ng=1    $ one unit, J
-XCl   VE   VDD  cap_cmim w=26u l=26u                         $ 1 pF, holds the line through park edges
+XMlp  VE   VE   VDDA VDDA sg13_lv_pmos w=48u l=1u   ng=8   $ fine unit, line at the VE density
+XMln  VE   VBN  VSS  VSS  sg13_lv_nmos w=16u l=4u   ng=2   $ VBN unit, J
+XCl   VE   VDDA cap_cmim w=26u l=26u                         $ 1 pF, holds the line through park edges
 
 .ends bias

@@ -2,21 +2,25 @@
 * comparator.spice  auto-zeroed push-pull current comparator
 * ===========================================================================
 
-.subckt comparator CB CMPO VREFP VBN az az_n cl cl_n VDD VSS
+.subckt comparator CB CMPO VREFP VBN az az_n cl cl_n VDDA VDD VSS
 
 * VE clamp replica
 * The replica runs at four times J all the time, so that it pulls the bus in
-* from a rail within bit-cycle 4. Its sink gates stay on VBN because
-* switching 128 um2 of gate onto VBN as the clamp closes pulled VBN down
-* while PR's sink was sampling it.
-XMcp  ve   ve   VDD  VDD  sg13_lv_pmos w=24u  l=2u   ng=4  $ fine PMOS unit of the cells, J each, so VE matches the bias line
-XMcq  ve   ve   VDD  VDD  sg13_lv_pmos w=24u  l=2u   ng=4  $ second fine unit
-XMcr  ve   ve   VDD  VDD  sg13_lv_pmos w=24u  l=2u   ng=4  $ third fine unit
-XMcs  ve   ve   VDD  VDD  sg13_lv_pmos w=24u  l=2u   ng=4  $ fourth fine unit
-XMcn  ve   VBN  VSS  VSS  sg13_lv_nmos w=4u   l=8u   ng=1  $ VBN unit of the bias, sinks J
-XMco  ve   VBN  VSS  VSS  sg13_lv_nmos w=4u   l=8u   ng=1  $ second VBN unit
-XMct  ve   VBN  VSS  VSS  sg13_lv_nmos w=4u   l=8u   ng=1  $ third VBN unit
-XMcu  ve   VBN  VSS  VSS  sg13_lv_nmos w=4u   l=8u   ng=1  $ fourth VBN unit
+* from a rail within bit-cycle 4. It sits on VDDA like the cells, so its
+* diode node is VE. Its sink gates stay on VBN because switching their gates
+* onto VBN as the clamp closes pulled VBN down while PR's sink sampled it.
+XMcp  ve   ve   VDDA VDDA sg13_lv_pmos w=48u  l=1u   ng=8  $ fine PMOS unit of the cells, J each, so VE matches the bias line
+XMcq  ve   ve   VDDA VDDA sg13_lv_pmos w=48u  l=1u   ng=8  $ second fine unit
+XMcr  ve   ve   VDDA VDDA sg13_lv_pmos w=48u  l=1u   ng=8  $ third fine unit
+XMcs  ve   ve   VDDA VDDA sg13_lv_pmos w=48u  l=1u   ng=8  $ fourth fine unit
+XMcn  ve   VBN  mcn_m VSS sg13_lv_nmos w=16u l=1u ng=4  $ VBN unit of the bias, sinks J
+XMcns mcn_m VBN  VSS  VSS  sg13_lv_nmos w=4u  l=1u   ng=1   $ self-cascode half of the VBN unit
+XMco  ve   VBN  mco_m VSS sg13_lv_nmos w=16u l=1u ng=4  $ second VBN unit
+XMcos mco_m VBN  VSS  VSS  sg13_lv_nmos w=4u  l=1u   ng=1   $ self-cascode half of the VBN unit
+XMct  ve   VBN  mct_m VSS sg13_lv_nmos w=16u l=1u ng=4  $ third VBN unit
+XMcts mct_m VBN  VSS  VSS  sg13_lv_nmos w=4u  l=1u   ng=1   $ self-cascode half of the VBN unit
+XMcu  ve   VBN  mcu_m VSS sg13_lv_nmos w=16u l=1u ng=4  $ fourth VBN unit
+XMcus mcu_m VBN  VSS  VSS  sg13_lv_nmos w=4u  l=1u   ng=1   $ self-cascode half of the VBN unit
 
 * Bus clamp
 XMsn  CB   cl   ve   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 $ conducts at every VE, small for low injection

@@ -29,6 +29,18 @@ XMn3  q    q_n   VSS  VSS  sg13_lv_nmos w={0.5u*scale} l=0.13u ng=1  $ 30 fF out
 XMp3  q    q_n   VDD  VDD  sg13_lv_pmos w={1u*scale}   l=0.13u ng=1  $ twice the NMOS for equal edges
 .ends drivers_gated
 
+* Two enables and a phase
+.subckt drivers_gated3 en_a en_b phase q q_n VDD VSS scale=1
+XMn1  q_n  phase m1   VSS  sg13_lv_nmos w={1.5u*scale} l=0.13u ng=1  $ stack of three at three times the inverter width
+XMn2  m1   en_a  m2   VSS  sg13_lv_nmos w={1.5u*scale} l=0.13u ng=1  $ enables settle first, so they sit at the rail
+XMn3  m2   en_b  VSS  VSS  sg13_lv_nmos w={1.5u*scale} l=0.13u ng=1  $ stack of three
+XMp1  q_n  phase VDD  VDD  sg13_lv_pmos w={1u*scale}   l=0.13u ng=1  $ the prompt edge, one device into 30 fF
+XMp2  q_n  en_a  VDD  VDD  sg13_lv_pmos w={1u*scale}   l=0.13u ng=1  $ same as the phase device
+XMp3  q_n  en_b  VDD  VDD  sg13_lv_pmos w={1u*scale}   l=0.13u ng=1  $ same as the phase device
+XMn4  q    q_n   VSS  VSS  sg13_lv_nmos w={0.5u*scale} l=0.13u ng=1  $ 30 fF output
+XMp4  q    q_n   VDD  VDD  sg13_lv_pmos w={1u*scale}   l=0.13u ng=1  $ twice the NMOS for equal edges
+.ends drivers_gated3
+
 * Either of two enables, each with its own phase
 .subckt drivers_gated_or en_a phase_a en_b phase_b q q_n VDD VSS
 XMn1  q_n  phase_a ma  VSS sg13_lv_nmos w=1u    l=0.13u ng=1  $ stacked pair at twice the inverter width
@@ -75,29 +87,33 @@ XMn   x    a_n  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ resets x within t
 XC    x    VSS  cap_cmim w=6u l=6u                            $ 54 fF
 XMn1  s    x    VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ small, limits crowbar current on the ramp
 XMp1  s    x    VDD  VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ trips near mid-supply
-XMn2  phi  a_n  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1  $ the prompt edge into eight gate inputs, 25 fF
-XMn3  phi  s    VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1  $ same as the prompt device
-XMp2  m    a_n  VDD  VDD  sg13_lv_pmos w=2u    l=0.13u ng=1  $ stacked PMOS, twice a single one
-XMp3  phi  s    m    VDD  sg13_lv_pmos w=2u    l=0.13u ng=1  $ stacked PMOS
+XMn2  phi  a_n  VSS  VSS  sg13_lv_nmos w=1.5u  l=0.13u ng=1  $ the prompt edge into eleven gate inputs, 40 fF
+XMn3  phi  s    VSS  VSS  sg13_lv_nmos w=1.5u  l=0.13u ng=1  $ same as the prompt device
+XMp2  m    a_n  VDD  VDD  sg13_lv_pmos w=3u    l=0.13u ng=1  $ stacked PMOS, twice a single one
+XMp3  phi  s    m    VDD  sg13_lv_pmos w=3u    l=0.13u ng=1  $ stacked PMOS
 .ends drivers_phase
 
 * ---------------------------------------------------------------------------
 * Drivers
 * ---------------------------------------------------------------------------
 
-.subckt drivers CLK
+* The supplies come first. ngspice reads a node of an instance past its
+* 99th as a parameter when a .param of that name exists, and every deck
+* defines vdd, so VDD must stay among the first 99 ports.
+.subckt drivers VDD VSS CLK
 + s_n1 s_n23 s_p4 s_pr s_mr s_mri_c s_mri_f
 + d_n1 d_n2 d_n3 d_p4 d_pr d_iref c_mr c_pr c_p4 i_mr az_e
 + k_n1 k_n2 k_n3 k_p4 k_pr k_mr k_in k_db
 + iref_d iref_d_n iref_b iref_b_n trk trk_n
-+ mr_c mr_c_n mr_f mr_f_n mr_in mr_in_n mr_cb mr_cb_n mr_k mr_k_n in_k in_k_n
++ mr_c mr_c_n mr_ci mr_ci_n mr_fi mr_fi_n mr_cc mr_cc_n mr_fc mr_fc_n
++ mr_in mr_in_n mr_cb mr_cb_n mr_k mr_k_n in_k in_k_n
 + n1_c n1_c_n n1_f n1_f_n n23_c n23_c_n n23_f n23_f_n
-+ p4_c p4_c_n p4_f p4_f_n pr_c pr_c_n pr_f pr_f_n
++ p4_c p4_c_n p4_cd p4_cd_n p4_fd p4_fd_n p4_cc p4_cc_n p4_fc p4_fc_n
++ pr_c pr_c_n pr_f pr_f_n
 + n1_d n1_d_n n2_d n2_d_n n3_d n3_d_n p4_d p4_d_n pr_d pr_d_n
 + pr_cb pr_cb_n p4_cb p4_cb_n
 + n1_k n1_k_n n2_k n2_k_n n3_k n3_k_n p4_k p4_k_n pr_k pr_k_n db_k db_k_n
 + az az_n cl cl_n
-+ VDD VSS
 
 * Clock and phases
 XMn1  clk_n  CLK    VSS  VSS  sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ a phase generator and an inverter, 10 fF
@@ -112,20 +128,34 @@ XMn3  either_n phi1 VSS VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ drives one inv
 XMn4  either_n phi2 VSS VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ drives one inverter
 XMp3  m_either phi1 VDD VDD  sg13_lv_pmos w=1.2u  l=0.13u ng=1  $ stacked PMOS
 XMp4  either_n phi2 m_either VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ stacked PMOS
-XMn5  either either_n VSS VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ three gate inputs and wire, 15 fF
+XMn5  either either_n VSS VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ four gate inputs and wire, 20 fF
 XMp5  either either_n VDD VDD sg13_lv_pmos w=1u    l=0.13u ng=1  $ twice the NMOS
 
 * Coarse and fine drives
 Xn1_c   s_n1   phi1  n1_c   n1_c_n   VDD VSS drivers_gated
 Xn23_c  s_n23  phi1  n23_c  n23_c_n  VDD VSS drivers_gated scale=2  $ N2 and N3 coarse switches at 16u, about 70 fF
-Xp4_c   s_p4   phi1  p4_c   p4_c_n   VDD VSS drivers_gated
 Xpr_c   s_pr   phi1  pr_c   pr_c_n   VDD VSS drivers_gated
 Xn1_f   s_n1   phi2  n1_f   n1_f_n   VDD VSS drivers_gated
 Xn23_f  s_n23  phi2  n23_f  n23_f_n  VDD VSS drivers_gated
-Xp4_f   s_p4   phi2  p4_f   p4_f_n   VDD VSS drivers_gated
 Xpr_f   s_pr   phi2  pr_f   pr_f_n   VDD VSS drivers_gated
+
+* P4 drives by bus
+* The bus enables are the sequencer's own, not the delayed bus releases, so
+* each gate switch opens with its phase.
+Xp4_c   s_p4   phi1  p4_c   p4_c_n   VDD VSS drivers_gated
+Xp4_cd  s_p4   d_p4  phi1   p4_cd    p4_cd_n  VDD VSS drivers_gated3
+Xp4_fd  s_p4   d_p4  phi2   p4_fd    p4_fd_n  VDD VSS drivers_gated3
+Xp4_cc  s_p4   c_p4  phi1   p4_cc    p4_cc_n  VDD VSS drivers_gated3
+Xp4_fc  s_p4   c_p4  phi2   p4_fc    p4_fc_n  VDD VSS drivers_gated3
+
+* MR drives by bus
+* The reference switch closes in either coarse half, the IN pair in both
+* phases of cycles 0 and 1, the CB pair with s_mr in bit-cycle 8.
 Xmr_c   s_mri_c either s_mr phi1 mr_c mr_c_n VDD VSS drivers_gated_or
-Xmr_f   s_mri_f either s_mr phi2 mr_f mr_f_n VDD VSS drivers_gated_or
+Xmr_ci  s_mri_c either mr_ci  mr_ci_n  VDD VSS drivers_gated
+Xmr_fi  s_mri_f either mr_fi  mr_fi_n  VDD VSS drivers_gated
+Xmr_cc  s_mr   phi1  mr_cc  mr_cc_n  VDD VSS drivers_gated
+Xmr_fc  s_mr   phi2  mr_fc  mr_fc_n  VDD VSS drivers_gated scale=2  $ T-switch and dummies, about 60 fF
 
 * Connection drives
 Xn1_d   d_n1   n1_d   n1_d_n   VDD VSS drivers_release
