@@ -1,6 +1,6 @@
-loops testbench: phase margin of every memory cell's sampling loop
+loops testbench: phase margin of every sampling loop and of the VDDA regulator
 * ===========================================================================
-* loops.sp  phase margin of the memory cells' sampling loops
+* loops.sp  phase margin of the sampling loops and the VDDA regulator
 * ===========================================================================
 
 .option num_threads=1
@@ -18,26 +18,88 @@ loops testbench: phase margin of every memory cell's sampling loop
 .control
 
 * loops and breaks
-set loops = ( n23_c n23_f n1_c n1_f p4_c p4_f p4_cb_c p4_cb_f pr_c pr_f mr_c mr_f mr_dark_c mr_dark_f mr_cb_c mr_cb_f )
+set loops = ( n23_c n23_f n1_c n1_f p4_c p4_f p4_cb_c p4_cb_f pr_c pr_f
++ mr_c mr_f mr_dark_c mr_dark_f mr_cb_c mr_cb_f vdda )
 set breaks = ( $loops n23_c_n3 n23_f_n3 )
 
-* each loop's own gate switch in the block
-set switches = ( xn23c.xdivider.xn2.xsc xn23f.xdivider.xn2.xsf
-+ xn1c.xdivider.xn1.xsc xn1f.xdivider.xn1.xsf
-+ xp4c.xdivider.xp4.xsc xp4f.xdivider.xp4.xsf xp4bc.xdivider.xp4.xsc xp4bf.xdivider.xp4.xsf
-+ xprc.xdivider.xpr.xsc xprf.xdivider.xpr.xsf
-+ xmrc.xinput.xsc xmrf.xinput.xsf xmrdc.xinput.xsc xmrdf.xinput.xsf
-+ xmrbc.xinput.xsc xmrbf.xinput.xsf )
+* Each copy in the breaks against the block's own device, as loop number,
+* kind (1 divider gate switch, 2 complementary switch, 3 input memory
+* gate switch, 4 T-switch, 5 pass device), original and copy.
+set copies = (
++ 0 1 xn23c.xdivider.xn2.xsc xbn23_c.xsg 0 1 xn23c.xdivider.xn3.xsc xbn23_c_n3.xsg
++ 0 2 xn23c.xdivider.xn2.xsr xrn23_c 0 2 xn23c.xdivider.xn3.xsr xrn23_c_n3
++ 1 1 xn23f.xdivider.xn2.xsf xbn23_f.xsg 1 1 xn23f.xdivider.xn3.xsf xbn23_f_n3.xsg
++ 2 1 xn1c.xdivider.xn1.xsc xbn1_c.xsg 2 2 xn1c.xdivider.xn1.xsr xrn1_c
++ 3 1 xn1f.xdivider.xn1.xsf xbn1_f.xsg
++ 4 1 xp4c.xdivider.xp4.xsc xbp4_c.xsg 5 1 xp4f.xdivider.xp4.xsf xbp4_f.xsg
++ 6 1 xp4bc.xdivider.xs4cc xbp4_cb_c.xsg 7 1 xp4bf.xdivider.xs4fc xbp4_cb_f.xsg
++ 8 1 xprc.xdivider.xpr.xsc xbpr_c.xsg 8 2 xprc.xdivider.xpr.xsr xrpr_c
++ 8 1 xprc.xdivider.xpr.xss xspr_c 9 1 xprf.xdivider.xpr.xsf xbpr_f.xsg
++ 10 3 xmrc.xinput.xsci xbmr_c.xsg 11 3 xmrf.xinput.xsfi xbmr_f.xsg
++ 12 3 xmrdc.xinput.xsci xbmr_dark_c.xsg 13 3 xmrdf.xinput.xsfi xbmr_dark_f.xsg
++ 14 4 xmrbc.xinput.xscc xbmr_cb_c.xsg 15 4 xmrbf.xinput.xsfc xbmr_cb_f.xsg
++ 16 5 xn23c.xbias.xm5 xbvdda.xmp )
 
 * saved vectors
 foreach loop $loops
   save xb{$loop}.forward xb{$loop}.back v.xb{$loop}.vinj#branch
 end
+save xreg.vdda
 
 * operating point
 op
 foreach loop $loops
   let node_{$loop} = v(xb{$loop}.back)
+end
+let vdda_v = v(xreg.vdda)
+
+* copies against the blocks
+let copied = vector(17)*0 + 1
+let count = 0
+foreach word $copies
+  let count = count + 1
+end
+let entry = 1
+while entry < count
+  set pa = "$&entry"
+  let next = entry + 1
+  set pk = "$&next"
+  let next = entry + 2
+  set po = "$&next"
+  let next = entry + 3
+  set pc = "$&next"
+  let number = $copies[$pa]
+  let kind = $copies[$pk]
+  set origin = $copies[$po]
+  set copy = $copies[$pc]
+  if kind = 1
+    set halves = ( xmn.nsg13_lv_nmos xmd.nsg13_lv_nmos )
+  end
+  if kind = 2
+    set halves = ( xmn.nsg13_lv_nmos xmp.nsg13_lv_pmos )
+  end
+  if kind = 3
+    set halves = ( xmn.nsg13_lv_nmos )
+  end
+  if kind = 4
+    set halves = ( xmi.nsg13_lv_nmos xmo.nsg13_lv_nmos xmt.nsg13_lv_nmos )
+  end
+  if kind = 5
+    set halves = ( nsg13_lv_pmos )
+  end
+  foreach half $halves
+    foreach size w l nf
+      let block = -1
+      let duplicate = -2
+      let block = @n.{$origin}.{$half}[{$size}]
+      let duplicate = @n.{$copy}.{$half}[{$size}]
+      if abs(block - duplicate) > 1e-6*abs(duplicate)
+        echo "copy $copy differs from $origin in $half $size"
+        let copied[number] = 0
+      end
+    end
+  end
+  let entry = entry + 4
 end
 
 * Voltage, then current injection. Above a few GHz the solution turns
@@ -52,28 +114,10 @@ end
 ac dec 40 1k 1g
 
 * phase margin at every downward unity crossing, the smallest kept
-let pms = vector(16)
+let pms = vector(17)
 let failed = 0
 let index = 0
 foreach loop $loops
-  let position = index + 1
-  set position = "$&position"
-  set origin = $switches[$position]
-
-  * the copy against the block's own switch, both halves
-  let copied = 1
-  foreach half xmn.nsg13_lv_nmos xmp.nsg13_lv_pmos
-    foreach size w l nf
-      let block = -1
-      let copy = -2
-      let block = @n.{$origin}.{$half}[{$size}]
-      let copy = @n.xb{$loop}.xsg.{$half}[{$size}]
-      if abs(block - copy) > 1e-6*abs(copy)
-        let copied = 0
-      end
-    end
-  end
-
   let tv = -ac1.v(xb{$loop}.back)/ac1.v(xb{$loop}.forward)
   let iv = i(v.xb{$loop}.vinj)
   let ti = iv/(1 - iv)
@@ -94,15 +138,16 @@ foreach loop $loops
   let phase0 = tp[0]
   let gainn = db(tm[n-1])
   let node = op1.node_{$loop}
-  if copied = 0
-    echo "{$loop}: the copied gate switch differs in size from $origin"
+  let good = op1.copied[index]
+  if good = 0
+    echo "{$loop}: a copy in its break differs in size from the block's own device"
     let pm = -1e9
   end
   if abs(phase0) > 90
     echo "{$loop}: positive feedback at 1 kHz, phase $&phase0 deg"
     let pm = -1e9
   end
-  if pm > 1e8 & copied = 1
+  if pm > 1e8
     echo "{$loop}: loop gain never falls through unity, $&gain0 dB at 1 kHz, $&gainn dB at 1 GHz"
     let pm = -1e9
   end
@@ -123,12 +168,16 @@ let pm_n1 = vecmin(pms[2, 3])
 let pm_p4 = vecmin(pms[4, 7])
 let pm_pr = vecmin(pms[8, 9])
 let pm_mr = vecmin(pms[10, 15])
+let pm_vdda = pms[16]
 let worst = vecmin(pms)
+let level = op1.vdda_v
 echo "pm_n23_deg = $&pm_n23"
 echo "pm_n1_deg = $&pm_n1"
 echo "pm_p4_deg = $&pm_p4"
 echo "pm_pr_deg = $&pm_pr"
 echo "pm_mr_deg = $&pm_mr"
+echo "pm_vdda_deg = $&pm_vdda"
+echo "vdda_v = $&level"
 echo "phase_margin_deg = $&worst"
 if failed > 0
   echo "loops without a phase margin: $&failed"

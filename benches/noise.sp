@@ -18,21 +18,24 @@ Vnoise_input  noise_input  0  dc 0 ac 1
 * ---------------------------------------------------------------------------
 
 * An S2I cell keeps the noise of its fine phase, because the fine step
-* measures and cancels what the coarse phase froze. The gate voltage of the
-* fine memory is frozen when its switch opens, so its variance is the
-* integral of the closed loop's output noise, and the held current carries
-* gm times its rms. The band ends at 1 GHz, where the hold capacitor has
-* filtered the loop's noise and above which the solution is erratic (see
-* the loops bench). It starts at 125 kHz, one conversion, because
-* slower noise of a memory device is the same when it samples and when it
-* delivers and cancels. The cell that delivers is live in the loop, so its
-* channel noise counts with the cell that receives.
+* measures and cancels what the coarse phase froze. The fine memory's gate
+* is frozen against VDDA, on which its hold capacitor and source sit, when
+* its switch opens, so the variance of its VSG is the integral of the
+* closed loop's output noise, and the held current carries gm times its
+* rms. The band ends at 1 GHz, where the hold capacitor has filtered the
+* loop's noise and above which the solution is erratic (see the loops
+* bench). It starts at 125 kHz, one conversion, because slower noise of a
+* memory device is the same when it samples and when it delivers and
+* cancels. The cell that delivers is live in the loop, so its channel
+* noise counts with the cell that receives.
+
 .control
 
 * fine loops, the gate they freeze and the memory device that delivers
 set loops = ( n23 p4 n1 pr mr mr_dark p4_cb mr_cb )
-set gates = ( xn23f.xdivider.xn3.gf xp4f.xdivider.xp4.gf xn1f.xdivider.xn1.gf
-+ xprf.xdivider.xpr.gf xmrf.xinput.gf xmrdf.xinput.gf xp4bf.xdivider.xp4.gf xmrbf.xinput.gf )
+set gates = ( xn23f.xdivider.xn3.gf xp4f.xdivider.p4_gf xn1f.xdivider.xn1.gf
++ xprf.xdivider.pr_gf xmrf.xinput.gf xmrdf.xinput.gf xp4bf.xdivider.p4_gf xmrbf.xinput.gf )
+set rails = ( xn23f.vdda xp4f.vdda xn1f.vdda xprf.vdda xmrf.vdda xmrdf.vdda xp4bf.vdda xmrbf.vdda )
 set devices = ( xn23f.xdivider.xn3.xmf xp4f.xdivider.xp4.xmf xn1f.xdivider.xn1.xmf
 + xprf.xdivider.xpr.xmf xmrf.xinput.xmf xmrdf.xinput.xmf xp4bf.xdivider.xp4.xmf xmrbf.xinput.xmf )
 
@@ -49,7 +52,10 @@ let gms = abs(gms)
 let sigma = vector(8)
 let index = 0
 foreach gate $gates
-  noise v($gate) vnoise_input dec 20 125k 1g
+  let position = index + 1
+  set position = "$&position"
+  set rail = $rails[$position]
+  noise v($gate, $rail) vnoise_input dec 20 125k 1g
   let vrms = onoise_total
   set vrms = "$&vrms"
   setplot op1

@@ -25,8 +25,12 @@ XSb   IREF dio  iref_b iref_b_n VDD VSS bias_switch wn=4u wp=4u ng=2    $ as the
 * VBN diode and track switch
 * While IREF is on the divider the track switch is open and VBN holds on
 * its capacitor, so every J sink and the regulator keep their currents.
-XMd1  dio  dio  VSS  VSS  sg13_lv_nmos w=16u l=4u   ng=2   $ VBN unit
-XMd2  dio  dio  VSS  VSS  sg13_lv_nmos w=16u l=4u   ng=2   $ second unit, the pair takes the whole of IREF
+* A VBN unit is a composite on one gate, an upper 16u/1u over a lower
+* 4u/1u in triode, as every J sink of the cells.
+XMd1  dio  dio  md1  VSS  sg13_lv_nmos w=16u l=1u   ng=4   $ VBN unit
+XMd1s md1  dio  VSS  VSS  sg13_lv_nmos w=4u  l=1u   ng=1   $ its lower half
+XMd2  dio  dio  md2  VSS  sg13_lv_nmos w=16u l=1u   ng=4   $ second unit, the pair takes the whole of IREF
+XMd2s md2  dio  VSS  VSS  sg13_lv_nmos w=4u  l=1u   ng=1   $ its lower half
 XSt   dio  VBN  trk  trk_n VDD VSS bias_switch wn=8u wp=8u ng=2        $ several pF of sink gates recover within a coarse half
 XCn   VBN  VSS  cap_cmim w=26u l=26u                         $ 1 pF, holds VBN while IREF is steered
 
@@ -35,15 +39,18 @@ XCn   VBN  VSS  cap_cmim w=26u l=26u                         $ 1 pF, holds VBN w
 * the sense current at the same VSG and VSD into the N coarse replica, so
 * vm = VGS(N at J) and does not follow VDDA. The loop makes vs = vm.
 XMps  vs   vs   VDDA VDDA sg13_lv_pmos w=48u l=1u   ng=8   $ fine unit
-XMns  vs   VBN  VSS  VSS  sg13_lv_nmos w=16u l=4u   ng=2   $ VBN unit, J at the VE of the cells' sinks
+XMns  vs   VBN  mns  VSS  sg13_lv_nmos w=16u l=1u   ng=4   $ VBN unit, J at the VE of the cells' sinks
+XMnss mns  VBN  VSS  VSS  sg13_lv_nmos w=4u  l=1u   ng=1   $ its lower half
 XMpr  vm   vs   VDDA VDDA sg13_lv_pmos w=48u l=1u   ng=8   $ fine unit
-XMnr  vm   vm   VSS  VSS  sg13_lv_nmos w=8u  l=1u   ng=2   $ N coarse replica
+XMnr  vm   vm   mnr  VSS  sg13_lv_nmos w=32u l=1u   ng=8   $ N coarse replica, four units as N1
+XMnrs mnr  vm   VSS  VSS  sg13_lv_nmos w=16u l=2u   ng=4   $ its lower half, as N1
 XCm   vm   VSS  cap_cmim w=26u l=26u                         $ 1 pF, filters VDDA's coupling through the replica's well
 
 * Error amplifier
 * PMOS inputs at 0.27 to 0.42 V. The tail capacitor takes the input
 * signal past the mirror above a few MHz, so the mirror adds no phase.
-XMbn  pb   VBN  VSS  VSS  sg13_lv_nmos w=4u  l=4u   ng=1   $ a quarter of J
+XMbn  pb   VBN  mbn  VSS  sg13_lv_nmos w=4u  l=1u   ng=1   $ a quarter of a VBN unit, J/4
+XMbns mbn  VBN  VSS  VSS  sg13_lv_nmos w=1u  l=1u   ng=1   $ its lower half
 XMbp  pb   pb   VDD  VDD  sg13_lv_pmos w=16u l=2u   ng=2   $ tail reference
 XMt   tail pb   VDD  VDD  sg13_lv_pmos w=32u l=2u   ng=4   $ 9 uA, saturated with 0.18 V when slow
 XCt   tail VSS  cap_cmim w=26u l=26u                         $ 1 pF
@@ -87,14 +94,16 @@ XCd   VSS  VDDA VSS  VSS  sg13_lv_nmos w=1000u l=5u ng=200 $ 60 pF
 * Every sampling cell connects a 1 pF fine hold capacitor to VREFP, so the
 * line carries a large capacitor to keep the kick within a few mV.
 XMrp  VREFP VREFP VDDA VDDA sg13_lv_pmos w=48u l=1u ng=8   $ fine unit as diode at J
-XMrn  VREFP VBN  VSS  VSS  sg13_lv_nmos w=16u l=4u  ng=2   $ VBN unit, J
+XMrn  VREFP VBN mrn  VSS  sg13_lv_nmos w=16u l=1u   ng=4   $ VBN unit, J
+XMrns mrn  VBN  VSS  VSS  sg13_lv_nmos w=4u  l=1u   ng=1   $ its lower half
 XCr   VREFP VDDA cap_cmim w=40u l=40u                        $ 2.4 pF, absorbs the fine-gate charge sharing
 
 * VE line
 * A fine unit as a diode against a J sink puts the line at VE. It sources
 * parked N-cell currents freely and absorbs up to J from parked P cells.
 XMlp  VE   VE   VDDA VDDA sg13_lv_pmos w=48u l=1u   ng=8   $ fine unit, line at the VE density
-XMln  VE   VBN  VSS  VSS  sg13_lv_nmos w=16u l=4u   ng=2   $ VBN unit, J
+XMln  VE   VBN  mln  VSS  sg13_lv_nmos w=16u l=1u   ng=4   $ VBN unit, J
+XMlns mln  VBN  VSS  VSS  sg13_lv_nmos w=4u  l=1u   ng=1   $ its lower half
 XCl   VE   VDDA cap_cmim w=26u l=26u                         $ 1 pF, holds the line through park edges
 
 .ends bias
