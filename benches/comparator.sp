@@ -41,17 +41,19 @@ Vidda  vdda vddac 0
 * coarse replica plus VSG of a fine unit at J, through 10 Ohm. It ignores
 * the supply step, as a regulator with perfect rejection would.
 Ijr    vdd  nrep 20u
-XMjr   nrep nrep 0   0   sg13_lv_nmos w=8u  l=1u ng=2
+XMjr   nrep nrep mrep 0 sg13_lv_nmos w=32u l=1u ng=8
+XMjrs  mrep nrep 0   0   sg13_lv_nmos w=16u l=2u ng=4
 Ijs    psg  0    20u
 XMjs   psg  psg  vdd vdd sg13_lv_pmos w=48u l=1u ng=8
 Evdda  vdda_s 0  vol = 'v(nrep) + v(vdd) - v(psg)'
 Rvdda  vdda_s vdda 10
 
-* bias units at J, as in the bias block
+* bias units at J, as in the bias block, composites on one gate
 Ijp    vrefp 0   20u
 XMjp   vrefp vrefp vdda vdda sg13_lv_pmos w=48u l=1u ng=8
 Ijn    vdd  vbn  20u
-XMjn   vbn  vbn  0   0   sg13_lv_nmos w=16u l=4u ng=2
+XMjn   vbn  vbn  mjn 0   sg13_lv_nmos w=16u l=1u ng=4
+XMjns  mjn  vbn  0   0   sg13_lv_nmos w=4u  l=1u ng=1
 
 * ---------------------------------------------------------------------------
 * Switch drives
