@@ -143,7 +143,10 @@ foreach loop $loops
     echo "{$loop}: a copy in its break differs in size from the block's own device"
     let pm = -1e9
   end
-  if abs(phase0) > 90
+  * A loop whose dominant pole lies below 1 kHz starts near -90 degrees
+  * (N2 and N3's fine loop at fast gave -93), so only a phase beyond 135
+  * degrees counts as positive feedback.
+  if abs(phase0) > 135
     echo "{$loop}: positive feedback at 1 kHz, phase $&phase0 deg"
     let pm = -1e9
   end

@@ -100,103 +100,6 @@ reach after three of them.
    sweeps to 1 GHz, and the worst loop is 80.9 degrees at tt, 62.9 at
    slow and 82.6 at fast (loops bench).
 
-2 Divider
----------
-
-2.1 Division error above 0.2 percent (divider_20u, divider_40u)
-   One division misses the 0.2 % rows at every corner. Ten sizings of the
-   cells, their hold capacitors and the bus switches came first, and the
-   best of them is the present netlist: error_40u_pct -0.556 and
-   error_20u_pct +0.235 at tt, -0.295 and -0.903 at slow, -1.238 and
-   +1.332 at fast, +1.189 and -1.013 at ss, 1.08 V, 105 C (divider bench,
-   nominal devices). The figures of those ten were not kept one by one.
-   Sixteen further attempts are numbered 11 to 26 below (14 to 16 share
-   a row), each against the
-   present netlist (divider bench, error_40u_pct / error_20u_pct).
-
-   =====  ====================================  =================  =================  =================
-   No.    Change                                tt                 slow               fast
-   =====  ====================================  =================  =================  =================
-   11     N2 and N3 coarse 7u, N1 5u            +0.675 / +0.163    -2.137 / -5.491    -0.191 / +0.907
-   12     11 with a 0.5 pF fine capacitor       +0.120 / -0.036    not run            not run
-   13     11 with a 0.27 pF fine capacitor      -0.116 / -0.191    -0.900 / -1.805    not run
-   14-16  12 or 13 with a 3u/5u or 3.5u/4.5u    -0.179 to +0.103   not run            not run
-          fine switch (three variants)          / -0.210 to
-                                                -0.029
-   17     every N coarse 12u                    -0.209 / +0.165    +0.035 / -0.958    -0.908 / +1.146
-   18     N1 coarse 11u alone                   -0.326 / +0.419    -0.072 / -0.678    -0.910 / +1.757
-   19     fine switch 3.5u/4.5u alone           -0.579 / +0.226    -0.463 / -1.017    -1.257 / +1.360
-   =====  ====================================  =================  =================  =================
-
-   Attempts 20 to 26 were each worse than the netlist at its worst corner:
-   a fine capacitor of 0.5 pF (20) or 1.9 pF (21), a 64u P coarse device
-   (22), changed N (23) or P (24) coarse hold capacitors, a 32u/16u N
-   coarse device (25) and a 16u/16u P sink (26).
-
-   The rows stay unmet and listed. The fine-step injection is not the
-   main error: the fine gates step by 0.1 to 0.6 mV (20 to 120 nA). At the
-   end of the coarse half an N cell's node sits at the coarse NMOS VGS,
-   110 to 160 mV below VE at tt, about 300 mV below at fast and up to
-   75 mV above at ss and 105 C. The delivering cells have 7 to 12 uS of
-   output conductance (a single NMOS stays near 0.1 Id per volt even at
-   8 to 16 um), so each transfer errs by 100 to 570 nA, and the fine loop
-   (about 12 ns against a 47 ns fine half) is still moving at the end of
-   the half. Narrowing the N coarse devices centres tt but gives -5.5 %
-   at slow. A lower memory output conductance or a different virtual
-   earth is needed, which changes the plan.
-
-2.2 VBN pulled down as PR samples its sink gate
-   At the start of bit-cycle 4 the comparator switched the gates of its
-   four replica sinks (128 um2, at 0 V) onto VBN, which holds on 1 pF,
-   while PR's sink was sampling VBN. VBN fell by 109 mV at tt and was still
-   28 mV low at the end of PR's coarse half, so every half was about
-   114 nA high at tt and 202 nA at slow. The replica sinks now stay on VBN
-   and the replica runs at 4J all the time.
-
-3 Input memory
---------------
-
-3.1 MR's fine step and its held current
-   MR held 26.72 uA after sampling 27.3 uA at tt. Its fine PMOS (60u/1u)
-   had five times the fine unit's W/L, so MR ran at about 95 uA instead of
-   50 uA, and its fine switch was small and long against a 490 fF
-   capacitor, so the fine loop rang against the photodiode. Five attempts
-   follow (subtraction bench, held_mr_ua minus 27.3 uA).
-
-   ====  ==================================================  ========================
-   No.   Change                                              Held error
-   ====  ==================================================  ========================
-   1     fine PMOS 60u/2u (2.5 units), 2 pF fine capacitor,  +836 nA, fine loop
-         64u bus switch                                      unsettled
-   2     fine switch 8u, reference switch 4u                 -198 nA
-   3     half-size dummies on the fine gate, 2 pF coarse     -58 nA, slow -300 nA
-         capacitor, 4u coarse and 16u reference switches,
-         1.5 pF fine capacitor
-   4     coarse NMOS 10u/4u, fine switch 6u with 3u          -47 nA, slow -206 nA,
-         dummies, park PMOS at the unit's 2u length          fast -20 nA
-   5     coarse memory as a self-cascode pair on one gate    -38 nA, slow -174 nA,
-                                                             fast -4 nA
-   ====  ==================================================  ========================
-
-   Attempt 5 is the netlist. The self-cascode halves the coarse output
-   conductance (4.5, 6.0 and 3.4 uS at tt, slow and fast). What is left is
-   the bus switch drop times MR's output conductance and about 10 nA of
-   gate tunnelling over the hold.
-
-3.2 Residue subtraction (subtraction_error)
-   One subtraction errs by -314 nA at tt, -1873 nA at slow and +144 nA at
-   fast after attempt 5 above (subtraction bench), against 3 nA. MR's
-   share is about -75 nA at tt. The rest is PR, which holds 156 nA high at
-   tt and 553 nA at slow with its VE 16 mV and 77 mV above the others.
-   The row is missed after the five attempts above and stays listed.
-
-3.3 Hold droop (hold_droop)
-   MR's held current drifts by 175 nA at tt, 792 nA at fast and 83 nA at
-   slow over 7.8 us (hold bench), against 2 nA. The drift comes from gate
-   tunnelling of the thin-oxide memory devices (about 155 pA on the coarse
-   gate at tt), not from the switches. Thick-oxide memory devices, or
-   gates whose drifts cancel, are needed. The row stays listed.
-
 1.8 VBN tracking resumed while the diode node was empty
    While IREF is in the divider (bit-cycles 0 and 3 of bit 1) the VBN
    diode node falls to ground. The track switch closed again 3 ns after
@@ -254,6 +157,204 @@ reach after three of them.
    node in, but the gap costs settling time. A park load that ends at
    VE is still to be designed.
 
+2 Divider
+---------
+
+2.1 Division error above 0.2 percent (divider_20u, divider_40u)
+   One division misses the 0.2 % rows at every corner. Ten sizings of the
+   cells, their hold capacitors and the bus switches came first, and the
+   best of them is the present netlist: error_40u_pct -0.556 and
+   error_20u_pct +0.235 at tt, -0.295 and -0.903 at slow, -1.238 and
+   +1.332 at fast, +1.189 and -1.013 at ss, 1.08 V, 105 C (divider bench,
+   nominal devices). The figures of those ten were not kept one by one.
+   Sixteen further attempts are numbered 11 to 26 below (14 to 16 share
+   a row), each against the
+   present netlist (divider bench, error_40u_pct / error_20u_pct).
+
+   =====  ====================================  =================  =================  =================
+   No.    Change                                tt                 slow               fast
+   =====  ====================================  =================  =================  =================
+   11     N2 and N3 coarse 7u, N1 5u            +0.675 / +0.163    -2.137 / -5.491    -0.191 / +0.907
+   12     11 with a 0.5 pF fine capacitor       +0.120 / -0.036    not run            not run
+   13     11 with a 0.27 pF fine capacitor      -0.116 / -0.191    -0.900 / -1.805    not run
+   14-16  12 or 13 with a 3u/5u or 3.5u/4.5u    -0.179 to +0.103   not run            not run
+          fine switch (three variants)          / -0.210 to
+                                                -0.029
+   17     every N coarse 12u                    -0.209 / +0.165    +0.035 / -0.958    -0.908 / +1.146
+   18     N1 coarse 11u alone                   -0.326 / +0.419    -0.072 / -0.678    -0.910 / +1.757
+   19     fine switch 3.5u/4.5u alone           -0.579 / +0.226    -0.463 / -1.017    -1.257 / +1.360
+   =====  ====================================  =================  =================  =================
+
+   Attempts 20 to 26 were each worse than the netlist at its worst corner:
+   a fine capacitor of 0.5 pF (20) or 1.9 pF (21), a 64u P coarse device
+   (22), changed N (23) or P (24) coarse hold capacitors, a 32u/16u N
+   coarse device (25) and a 16u/16u P sink (26).
+
+   The rows stay unmet and listed. The fine-step injection is not the
+   main error: the fine gates step by 0.1 to 0.6 mV (20 to 120 nA). At the
+   end of the coarse half an N cell's node sits at the coarse NMOS VGS,
+   110 to 160 mV below VE at tt, about 300 mV below at fast and up to
+   75 mV above at ss and 105 C. The delivering cells have 7 to 12 uS of
+   output conductance (a single NMOS stays near 0.1 Id per volt even at
+   8 to 16 um), so each transfer errs by 100 to 570 nA, and the fine loop
+   (about 12 ns against a 47 ns fine half) is still moving at the end of
+   the half. Narrowing the N coarse devices centres tt but gives -5.5 %
+   at slow. A lower memory output conductance or a different virtual
+   earth is needed, which changes the plan.
+
+2.2 VBN pulled down as PR samples its sink gate
+   At the start of bit-cycle 4 the comparator switched the gates of its
+   four replica sinks (128 um2, at 0 V) onto VBN, which holds on 1 pF,
+   while PR's sink was sampling VBN. VBN fell by 109 mV at tt and was still
+   28 mV low at the end of PR's coarse half, so every half was about
+   114 nA high at tt and 202 nA at slow. The replica sinks now stay on VBN
+   and the replica runs at 4J all the time.
+
+2.3 Fine-switch injection of the complementary gate switches
+   With the cells on VDDA every held gate sits at 0.27 to 0.45 V, where
+   the PMOS half of a complementary gate switch never conducts, so nothing
+   took back the NMOS half's channel charge when the fine switch opened.
+   The fine current of every cell grew by 200 to 300 nA after its
+   sampling ended (divider bench, transfer-error split, tt, first cut on
+   VDDA, 4u complementary gate switches). Every gate switch is now one
+   NMOS with a half-size dummy on the held side. The measured error of
+   each transfer then follows g_A (V*_B - V*_A) to within a few tens of nA.
+
+2.4 Output conductance of a single NMOS memory
+   A single 12u/1u coarse NMOS at 30 to 40 uA with its drain at VE has
+   16 to 21 uS (operating point, tt), because the drain sits barely above
+   the saturation voltage of a device in weak inversion. The coarse memory
+   of every N cell, and every J sink, is now a self-cascode composite on
+   one gate: an upper device of 8u/1u and a lower device of 4u/2u in
+   triode per 5 uA unit. The composite has about 4 uS at 30 uA at VDS = VE
+   and a VGS of 0.443 V at ss, -40 C, which keeps the replica stack at
+   0.946 V there (single-device runs on the kit's models).
+
+2.5 Drain-to-gate coupling of a held cell
+   The measured transfer errors were 2 to 3.5 times g_A (V*_B - V*_A)
+   with g_A from the operating point. A held gate is a capacitive divider
+   between the device's gate-drain capacitance and its hold capacitor, so
+   a move of the drain moves the held current by gm Cgd/C as well as by
+   gds. With 1 pF hold capacitors that term was as large as gds. The hold
+   capacitors are now 3 pF for the coarse, fine and P-cell sink gates.
+
+2.6 Fine loop slowed by the bus capacitor
+   In the fine half the fine PMOS is a diode loaded by its own hold
+   capacitor and the bus, so the step settles with (C_f + C_bus)/gm_f,
+   10 to 13 ns against a 47 ns half. The bus still moved by 10 uV/ns at
+   the end of bit 1's cycles, about 20 nA on 2 pF. The 1 pF bus capacitor
+   of finding R3 is removed. The joint N2 and N3 loop keeps its margin
+   with the gate switch on the bus side (loops bench).
+
+2.7 VREFP slewing at the slow corner
+   At slow the first divisions erred by about +1 uA. The operating point
+   leaves every fine gate near VDDA, and the VREFP line's J sink pulls
+   15 pF of fine capacitors down by only about 0.1 V a cycle, so after the
+   bench's three writes the fine gates were still 50 to 200 mV above
+   VREFP. The divider bench now writes every cell eight times before the
+   division. The converter meets the same start at its first conversion
+   (first_conversion in signoff/pending).
+
+2.8 Mismatch of N1 against the replica
+   Two of ten mismatch samples missed divider_20u by 4 to 9 nA. In both,
+   N1's coarse-half voltage sat 6.7 and 7.1 mV below VE, against 0.9 mV
+   in a good sample, because the lower device of the composite (8u/1u
+   for N1 and the replica) set the composite's VGS. The lower devices are
+   now 4u/2u a unit, four times the area at the same W/L.
+
+2.9 P cells centred above mid signal
+   With P4 and PR at the fine-unit density at J + 10 uA, both divisions
+   erred low (divider bench, tt), because the P cells' V* sits below the
+   N cells' by their sink and coarse-switch injection. The P coarse PMOS
+   is at the fine-unit density at J + 20 uA (96u/1u), which levels V*
+   between the cell types over the first two divisions.
+
+2.10 Sign of the bus-switch currents
+   PSP reports ids from whichever terminal acts as drain, so the first
+   transfer-error split had the sign of every N cell's current wrong.
+   The divider bench multiplies ids by the device's sdint, which is -1
+   where source and drain are interchanged.
+
+2.11 Division on the rail (divider_20u, divider_40u)
+   With the cells on VDDA the transfer-error split accounts for each
+   division. The measured change of every delivered current follows
+   g_A (V*_B - V*_A), with g_A from the operating point, to within a
+   factor of about 2.5, the rest being the drain-to-gate coupling of
+   section 2.5 and what is left of the fine-switch injection. With the
+   regulator of the bias block in place of an ideal rail, VDDA moves by
+   up to 5.8 mV between the ends of bit 1's cycles and settles over
+   hundreds of ns (vdda_ripple_mv 4.4 mV, divider bench, tt). The
+   regulator answers the load steps of bit 1 (IREF steered into the
+   divider, N2 and N3 parking with 40 uA, PR sampling) with a slow tail,
+   and every N cell's composite turns a rail move into about 5 nA per mV,
+   because its held gate is referred to VSS while the bus follows VREFP.
+   That moves the 40 uA division by about -30 nA against an ideal rail.
+   The attempts on the rail are listed below (divider bench run by hand
+   on variant netlists with the bias block of this commit, tt; the first
+   row is the sign-off run of this commit with its ten samples).
+
+   ====  ==========================================  =====================  =====================
+   No.   Change                                      error_40u_na           error_20u_na
+   ====  ==========================================  =====================  =====================
+   27    as built: N2 and N3 at six units, P coarse  -66.3 to -32.8         +1.9 to +19.0
+         96u (10 samples)
+   28    P coarse 108u (10 samples)                  -47.0 to -13.9         +13.3 to +31.6
+   29    N2 and N3 at five units, P coarse 108u      -28.7 (nominal)        -17.8 (nominal)
+   30    N2 and N3 at five units, P coarse 116u      -37.5 to -1.7          -22.9 to -1.2
+         (10 samples)
+   ====  ==========================================  =====================  =====================
+
+   No sizing of the cells takes both divisions into their rows, because
+   the rail's error is largest in bit 1 and the cell sizes move both
+   divisions together. The rail's settling has to be mended first. The
+   sign-off run of this commit gives divider_40u -0.33 to -0.16 % at tt,
+   and divider_20u +0.02 to +0.19 % at tt, +0.19 to +0.33 % at slow and
+   -0.37 to -0.15 % at fast. Both rows stay listed.
+
+3 Input memory
+--------------
+
+3.1 MR's fine step and its held current
+   MR held 26.72 uA after sampling 27.3 uA at tt. Its fine PMOS (60u/1u)
+   had five times the fine unit's W/L, so MR ran at about 95 uA instead of
+   50 uA, and its fine switch was small and long against a 490 fF
+   capacitor, so the fine loop rang against the photodiode. Five attempts
+   follow (subtraction bench, held_mr_ua minus 27.3 uA).
+
+   ====  ==================================================  ========================
+   No.   Change                                              Held error
+   ====  ==================================================  ========================
+   1     fine PMOS 60u/2u (2.5 units), 2 pF fine capacitor,  +836 nA, fine loop
+         64u bus switch                                      unsettled
+   2     fine switch 8u, reference switch 4u                 -198 nA
+   3     half-size dummies on the fine gate, 2 pF coarse     -58 nA, slow -300 nA
+         capacitor, 4u coarse and 16u reference switches,
+         1.5 pF fine capacitor
+   4     coarse NMOS 10u/4u, fine switch 6u with 3u          -47 nA, slow -206 nA,
+         dummies, park PMOS at the unit's 2u length          fast -20 nA
+   5     coarse memory as a self-cascode pair on one gate    -38 nA, slow -174 nA,
+                                                             fast -4 nA
+   ====  ==================================================  ========================
+
+   Attempt 5 is the netlist. The self-cascode halves the coarse output
+   conductance (4.5, 6.0 and 3.4 uS at tt, slow and fast). What is left is
+   the bus switch drop times MR's output conductance and about 10 nA of
+   gate tunnelling over the hold.
+
+3.2 Residue subtraction (subtraction_error)
+   One subtraction errs by -314 nA at tt, -1873 nA at slow and +144 nA at
+   fast after attempt 5 above (subtraction bench), against 3 nA. MR's
+   share is about -75 nA at tt. The rest is PR, which holds 156 nA high at
+   tt and 553 nA at slow with its VE 16 mV and 77 mV above the others.
+   The row is missed after the five attempts above and stays listed.
+
+3.3 Hold droop (hold_droop)
+   MR's held current drifts by 175 nA at tt, 792 nA at fast and 83 nA at
+   slow over 7.8 us (hold bench), against 2 nA. The drift comes from gate
+   tunnelling of the thin-oxide memory devices (about 155 pA on the coarse
+   gate at tt), not from the switches. Thick-oxide memory devices, or
+   gates whose drifts cancel, are needed. The row stays listed.
+
 4 Noise
 -------
 
@@ -288,3 +389,73 @@ reach after three of them.
    cell bias, fewer transfers per bit or a longer cycle would each have
    to change the architecture.
 
+5 Cell rail
+-----------
+
+5.1 The rail and its set point
+   The cells, VREFP, the VE line and the comparator's clamp replica run
+   from VDDA, which the bias block regulates against VSS from VDD. A sense
+   diode (one fine unit from VDDA with a J sink) gives VDDA - VSG(J), a
+   replica fine unit copies that current into an N coarse replica of four
+   composite units, and a PMOS-input amplifier drives the pass device so
+   that both are equal. VDDA is then VGS(N at J) + VSG(fine unit at J),
+   0.946 V at ss, 1.08 V, -40 C from single-device runs, and every bias
+   current of the rail comes from VBN, which holds while IREF is steered.
+
+5.2 Start-up of the rail
+   With VDDA at zero both amplifier inputs sit at VSS, and the output
+   rose only by the input offset. A small start-up branch pulls the
+   replica node and the amplifier's output up from VDD until VDDA passes
+   the NMOS threshold. VDDA still takes about 600 ns to settle at slow,
+   and MR held 2.28 uA too much when it sampled during the start
+   (subtraction bench, slow). The converter benches hold reset to 750 ns
+   and start the first conversion at 900 ns, and the subtraction and hold
+   benches start their sampling after 600 to 800 ns.
+
+5.3 Drivers lost their supply
+   The whole drivers block ran without supply (code 255, VDDA 0.47 V)
+   once the new drives took its port count to 105. ngspice replaces a
+   node name that matches a parameter (every deck defines vdd) when it
+   stands beyond the 99th port of a subcircuit. The drivers' supply ports
+   now come first.
+
+5.4 IN parked off VE
+   The park switch's drop put IN 20 mV off VE. The park NMOS's gate now
+   senses IN itself, and IN parked 11.5 mV above VREFP at 27.3 uA
+   (subtraction bench, tt).
+
+5.5 CB at a rail after a decision
+   CB sits at a rail for cycles after a decision, where an off 4u switch
+   leaks 9 nA at fast, 105 C, against 0.12 nA with 20 mV across it. MR's
+   gate switches on CB are T-switches with their middle on VE while open.
+
+5.6 Held gates leaking toward the VDD well, and dummies that tunnel
+   At fast the PMOS halves of MR's gate switches drifted MR by 6.0 uA
+   over 7.8 us through their junctions and drain leakage, and NMOS-only
+   switches gave 4.6 uA. A half-size dummy's gate sits at VDD for the
+   whole hold and tunnels into the held gate. With dummies on MR's two
+   fine switches only, the drift at fast is 1.4 uA (hold bench, fast) and
+   the subtraction's copy error +0.35 uA at tt (subtraction bench). The
+   divider's gate switches carry dummies on every gate and see the same
+   effect at fast, which the corners work must weigh against their
+   injection.
+
+5.7 PR's drift (pr_hold_drift)
+   PR drifts by 5.9 nA holding 20 uA and by 2.8 nA holding 5 uA over
+   0.8 us at tt (hold bench, tt), against 1 nA. At tt the coarse and fine
+   PMOS gates rise by about 20 uV and the sink gate falls by 10 uV over
+   the hold, so the three drifts add rather than cancel. A scratch copy
+   of the bench, with PR parked on a line that two copies overloaded,
+   gave 12 nA with 3 pF on the sink gate and 8.5 nA with 1 pF (attempts
+   1 and 2, tt), and a larger sink (64u or 96u upper devices) made it
+   worse (20 and 26 nA, attempt 3). The row stays listed.
+
+
+5.8 Loops bench guard at fast
+   In the sign-off run on the rail the loops bench called N2 and N3's
+   fine loop at fast positive feedback, because its phase at 1 kHz was
+   -93 degrees. The loop has its dominant pole below 1 kHz and crosses
+   unity at about 15 MHz, so the guard, written for loops whose phase
+   starts near zero, was wrong for it. Only a phase beyond 135 degrees at
+   1 kHz now counts as positive feedback. The phase margin itself is
+   still taken at the downward unity crossing.

@@ -7,11 +7,15 @@ Design review
 
 The plan was reviewed before any circuit was drawn, and a second round
 of cases was raised later against the same plan. A third round reviewed
-the places where the implementation departs from the plan. Each finding
-is kept below with the fix that the design carries and the bench that
-shows it. The last column gives what the sign-off run of 25 December 2026
-measured on the schematic netlists. An item that is still missed stands
-in signoff/pending.
+the places where the first implementation departed from the plan. The
+plan's revision onto the cell rail VDDA was reviewed twice (findings V1
+to V9), and a fifth round reviewed the design on the rail (W1 to W6).
+Each finding is kept below with the fix that the design carries and the
+bench that shows it. The last column gives what the sign-off run of the
+commit that moved the cells onto VDDA measured on the schematic
+netlists, unless it names another run. Figures of rows that this change
+did not touch are from the run before it. An item that is still missed
+stands in signoff/pending.
 
 1 First round
 -------------
@@ -28,10 +32,11 @@ R1    An enable gated with CLK re-closes  serious   Two non-overlapping phases w
 R2    Successive subtraction truncates,   serious   Ninth division to IREF/512 and a      transfer (each input's error),  4.64 LSB worst at tt,
       so 4.95 uA errs by -0.68 LSB                  rounding compare; the code saturates  conversion                      open
       before offset                                 at 255
-R3    The joint N2 and N3 loop is the     serious   1 pF of cap_cmim on the divider bus.  loops (pm_n23_deg)              67.3 deg at slow (loops
-      fastest and rings at slow                     The margin at slow is set by the                                      bench), met
-                                                    coarse gate switch, 16u for N2 and
-                                                    N3 (Design notes, section 1.7)
+R3    The joint N2 and N3 loop is the     serious   Gate switches on the bus side with    loops (pm_n23_deg)              82 to 91 deg by the
+      fastest and rings at slow                     single-NMOS switches. The 1 pF bus                                    fifth round's
+                                                    capacitor was removed because it                                      reviewer; sign-off
+                                                    slowed the fine loop (Design notes,                                   below
+                                                    section 2.6)
 R4    IN has no current path outside      minor     Park load holds IN near VE in every   range_ends (in_ve_mv)           -213 mV at tt, +278 at
       cycles 0 and 1, so the photodiode             other cycle, make before break                                        slow, -439 at fast,
       rails                                                                                                               open
@@ -52,9 +57,11 @@ R8    P cells run live off the bias line  serious   Every P cell holds its own s
                                                     release
 R9    VALID strobes only on a changed     serious   VALID after every conversion          range_ends (valid_gap_cycles),  80 cycles at tt, slow,
       code                                                                                sequencer testbench             fast
-R10   gout times VE difference uses up    serious   gout at most 0.5 uS and VE            divider (ve_diff_mv)            ran with 10 samples,
-      the per-division budget                       differences within 2 mV are targets;                                  budget missed
-                                                    both are missed (finding F1)
+R10   gout times VE difference uses up    serious   Cells on the rail VDDA with a         divider (ve_diff_mv, transfer-  ve_diff 4.6 to 6.7 mV
+      the per-division budget                       replica set point, composite          error split)                    over the corners, open
+                                                    memories of about 4 uS, 3 pF hold
+                                                    capacitors. The 1 nA budget is still
+                                                    missed
 R11   Fine-step injection is not          serious   P4 samples MR - PR and MR samples     subtraction (error_na)          -166 nA at tt, open
       cancelled in the subtraction                  P4; MR's fine switch has half-size
                                                     dummies
@@ -62,9 +69,10 @@ R12   Sampled noise near 1 LSB rms at     serious   None found. The estimate giv
       the last decisions                            36 nA per transfer, and at a 100 ns   .noise estimate of every fine   open
                                                     cycle even strong-inversion fine      sampling loop
                                                     memories leave about 0.5 LSB rms
-R13   Bus-switch resistance moves the     serious   Wide bus switches (64u/64u, 16        divider (drain_ve_mv)           ran with 10 samples,
-      delivering cell off its VE                    fingers). gout x R reaches 2e-3 at                                    budget missed
-                                                    slow (finding F1)
+R13   Bus-switch resistance moves the     serious   Gate switches sense on the bus side   divider (drain_ve_mv)           -6.6 to +6.1 mV at the
+      delivering cell off its VE                    of the cell's own bus switch, which                                   cell nodes, the bus
+                                                    the same current crosses when the                                     side cancels
+                                                    cell delivers
 ====  ==================================  ========  ====================================  ==============================  ======================
 
 2 Second round
@@ -100,22 +108,122 @@ and RC-timed drivers. The findings of their review are kept below.
 ====  ==================================  ========  ====================================  ==============================  ======================
 Ref   Failing case                        Severity  Fix                                   Bench or run                    Ran
 ====  ==================================  ========  ====================================  ==============================  ======================
-F1    Memory output conductance is 3 to   serious   MR's coarse memory became a self-     supply_step (code_shift_lsb),   14 LSB at tt, 30 at
-      33 times the 0.5 uS budget, so a              cascode and its fine PMOS runs at     divider (drain_ve_mv)           slow, open
-      100 mV supply step moves the code             2.5 units (50 uA). The divider cells
-      by 7 to 10 LSB, and gout x bus-               need lower gout or another virtual
-      switch R reaches 2e-3 at slow                 earth, which changes the plan
+F1    Memory output conductance is 3 to   serious   Cells on the regulated rail VDDA      supply_step (code_shift_lsb,    VDDA -0.3 mV at tt,
+      33 times the 0.5 uS budget, so a              (fourth round). MR is still one pair  vdda_step_mv)                   +1.3 mV at slow; shift
+      100 mV supply step moves the code             with 30 to 43 uS (finding W4)                                         3 and -81 LSB, open
+      by 7 to 10 LSB
 F2    Switching the clamp replica's sink  serious   Replica sinks stay on VBN and the     conversion (code_error_lsb)     code 166 at tt, open
       gates onto VBN pulls VBN down by              replica runs at 4J all the time
       109 mV while PR samples its sink,
       so every half is about 114 nA high
       at tt
-F3    The divider bench reads PR at its   minor     Not fixed yet. The subtraction bench  subtraction (held_pr_ua)        -166 nA at tt, open
-      own sampled VE and the comparator             reads PR with the real bias,
-      bench uses ideal cells, so neither            comparator and CB
+F3    The divider bench reads PR at its   minor     The divider bench reads PR with CB    divider (error_40u_pct)         divider_40u -0.33 to
+      own sampled VE and the comparator             held at VREFP. The comparator bench                                   -0.16 % at tt, open
+      bench uses ideal cells, so neither            still uses its own rail and units
       sees F1 or F2
 F4    The converter benches gave the      minor     Every deck uses 500 ps                conversion (reclose_ns)         0 ns at tt, slow, fast
       sequencer 400 ps of clock-to-Q
       where the dead time was set
       against 500 ps
 ====  ==================================  ========  ====================================  ==============================  ======================
+
+4 Fourth round
+--------------
+
+The second round of the architecture's review replaced the held VREFP
+with the regulated cell rail VDDA. Its findings are kept below with the
+design as built on the rail. The last column gives what the runs named
+in it measured on the schematic netlists of the commit that moved the
+cells onto VDDA.
+
+====  ==================================  ========  ====================================  ==============================  ======================
+Ref   Failing case                        Severity  Fix                                   Bench or run                    Ran
+====  ==================================  ========  ====================================  ==============================  ======================
+V1    A held VREFP leaves VDD in the      serious   Cells, VREFP and the park line on     supply_step, step_decision      VDDA -0.3 mV at tt,
+      fine currents and the P coarse                VDDA, regulated against VSS from VDD  (vdda_step_mv)                  +1.3 at slow
+      nodes, about 30 nA per N-to-P                                                                                       (supply_step); open
+      transfer after a 100 mV step
+V2    A VE that follows VDD leaves the    serious   VDDA set by a replica stack (a fine   divider (excursion_*_mv,        -3.3 to +19.3 mV at tt
+      N cells about 190 mV from it at               unit on an N coarse replica at J), so vstar_*_mv)                     (divider), open
+      slow or fast                                  both cell types sit at VE
+V3    One coarse NMOS cannot sit at VE    serious   Not built yet. MR's two pairs come    subtraction (MR excursion on    MR +8.9 mV on IN,
+      at two currents (MR at 70 and                 with the next issue of the project's  IN and CB)                      -14.4 on CB at tt
+      30 uA)                                        plan                                                                  (subtraction), open
+V4    Steering IREF starves the bias      serious   VBN, the master mirror gate, holds    conversion (vdda_bit1_mv,       VDDA 242 mV, VREFP 407
+                                                    on its capacitor while IREF is        vrefp_bit1_mv)                  mV in bit 1 of the
+                                                    steered, and every bias current of                                    first conversion at tt
+                                                    the rail and its replica comes from                                   (finding W1), open
+                                                    VBN
+V5    MR's photodiode pedestal is never   serious   Half-size dummies on MR's fine gate   subtraction (held_mr_ua)        MR holds 27.037 uA for
+      paired                                        switches. The pedestal row comes                                      27.3 at tt
+                                                    with MR's two pairs                                                   (subtraction), open
+V6    Restarting an MR pair kicks VREFP   serious   Not built yet (MR's pairs). The       divider (bench writes), first   first conversion
+                                                    divider's fine gates charge VREFP     conversion (pending)            listed
+                                                    from the operating point, and the
+                                                    first conversion is listed
+V7    The comparator bus budget breaks    serious   Clamp replica of four fine units on   comparator (bus_ve_mv)          3.8 mV at tt
+      two rows                                      VDDA, so CB is clamped to VE                                          (comparator), open
+V8    Gate tunnelling outruns the hold    serious   PMOS hold capacitors on VDDA, NMOS    hold (drift_na, pr_drift_na)    MR 249 nA, PR 5.9 nA
+      budgets                                       memories 1 um long with a 2 um                                        at tt (hold), open
+                                                    lower half. PR's drift is a project
+                                                    row (pr_hold_drift)
+V9    The budgets of section 8 did not    minor     Stack 0.946 V at ss, 1.08 V, -40 C    loops (vdda_v), divider         VDDA 0.924 V at slow
+      close, and the first-cut stack                with composite N coarse memories      (error_*_na)                    (conversion); lines
+      was above VDD at slow                                                                                               open
+====  ==================================  ========  ====================================  ==============================  ======================
+
+5 Fifth round
+-------------
+
+The design on the rail departs from the revised plan in seven places:
+self-cascode composites as N coarse memories and J sinks, single-NMOS
+gate switches with half-size dummies, 3 pF hold capacitors without a
+divider bus capacitor, P coarse devices sized at J + 20 uA, per-bus gate
+switches for P4 and MR, the regulator's topology, and a divider bench
+that writes every cell eight times before it divides. A reviewer who had
+no part in the design read the specification, the plan and the netlists
+and checked them by hand and with short decks of its own. Its findings
+are kept below. None of them is fixed yet, and each stays open against
+the bench that will show it.
+
+====  ==================================  ========  ====================================  ==============================  ======================
+Ref   Failing case                        Severity  Fix                                   Bench or run                    Ran
+====  ==================================  ========  ====================================  ==============================  ======================
+W1    The first conversion after reset    serious   Open. Keep the reference and sink-    conversion (first conversion    W1RAN
+      starts from empty hold capacitors.            gate switches closed with the nodes   at slow and fast), divider
+      At slow N2 and N3 pull VREFP to               parked while the sequencer is idle,   with the writes removed
+      0.76 V and their fine PMOS ends               for 0.8 us at slow, and drop the
+      off. The divider bench's eight                bench's writes
+      writes hide it
+W2    Only bits 1 and 2 are levelled.     serious   Open. Extend the divider bench to     divider (all nine divisions)    not run
+      From bit 3 on the P cells sit 24              all nine divisions and choose the
+      to 48 mV above VE and the N cells             densities for the least summed
+      11 to 37 mV below, 12 to 19 nA a              error
+      division, near -1.2 LSB of DNL
+W3    Every dummy holds VDD on its gate   serious   Open. Drop the coarse and sink-gate   hold (pr_drift_na, drift_na)    W3RAN
+      through the hold and tunnels into             dummies, whose injection the fine
+      the held gate, 149 pA for a 2u                step absorbs, and cancel the fine
+      dummy at fast, 40 to 60 % of PR's             injection with a small capacitor
+      drift                                         from the complementary drive
+W4    MR is one pair, 28u/1u with 30 to   serious   Open. MR's residue pair at divider    subtraction, comparator with    W4RAN
+      43 uS, about 48 nA of error at                density comes with MR's two pairs     MR attached
+      the comparator and about 126 nA a             (mr_residue_pair in the pending
+      subtraction in late bits                      list)
+W5    3 pF fine capacitors leave 1.8 to   serious   Open. A longer fine half or a 1.5 pF  loops (fine unity gain),        not run
+      3.2 % of the fine step unsettled              fine capacitor, with W2 shrinking     divider
+      at the end of the 47 ns half,                 the step
+      11 to 31 nA a transfer
+W6    The regulator's Rz and Cc to        minor     Open. More mid-band gain (Rz three    rail (load_step_40ns_mv),       W6RAN
+      ground leave a slow tail: -0.8 mV             times, Cc a third) and more DC gain,  divider (vdda_ripple_mv)
+      100 ns after a 20 uA load step,               then the loop margin again
+      2 to 6 nA a transfer, and a set
+      point 1.7 to 2.5 mV off
+====  ==================================  ========  ====================================  ==============================  ======================
+
+The reviewer found sound: the joint N2 and N3 loops (82 to 91 degrees
+without the bus capacitor), the regulator's loop (67 to 69 degrees at
+15 to 24 MHz) and its start-up from zero at four process and temperature
+combinations, the headroom (VDDA 0.924 V at slow, 156 mV across the pass
+device, every composite saturated at VE), VBN units matching to 1.6 %
+sigma, P4's plain CB gate switches, the dummies' drive order, MR's
+matched bus switches and the divider bench's probe at VREFP.

@@ -15,13 +15,14 @@ on one of two buses, and every idle output is parked on the VE line.
 Net        Meaning
 =========  ===============================================================
 VDD, VSS   supply and ground (substrate)
+VDDA       cell rail, regulated against VSS by the bias block, 0.62 to 0.95 V
 IN         photodiode anode, 0 to 40 uA into the pin, 2 pF to ground
 IREF       40 uA into the pin
 DB         divider bus: N1, N2, N3, P4, PR and IREF meet here
 CB         comparator bus: MR, PR, P4 and the comparator meet here
-VE         park line at the virtual earth, absorbs parked cells' currents
-VREFP      gate reference of every fine PMOS (carries no current)
-VBN        gate reference of the P-cell sinks (NMOS, one unit J)
+VE         park line near the virtual earth on VDDA, absorbs parked cells' currents
+VREFP      gate reference of every fine PMOS on VDDA (carries no current)
+VBN        master mirror gate, the gate of every J sink (a composite NMOS unit)
 CMPO       comparator decision, full swing
 =========  ===============================================================
 
@@ -118,10 +119,14 @@ gated by a phase opens before any enable moves at a rising edge.
 =================================  =====================================================
 Drive                              Made from
 =================================  =====================================================
-n1_c, n23_c, p4_c, pr_c            s_X and phase 1 (coarse, reference and sink-gate switches)
-n1_f, n23_f, p4_f, pr_f            s_X and phase 2 (fine switch)
-mr_c                               s_mri_c and either phase, or s_mr and phase 1
-mr_f                               s_mri_f and either phase, or s_mr and phase 2
+n1_c, n23_c, pr_c                  s_X and phase 1 (coarse, reference and sink-gate switches)
+n1_f, n23_f, pr_f                  s_X and phase 2 (fine switch)
+p4_c                               s_p4 and phase 1 (P4's reference and sink-gate switches)
+p4_cd, p4_fd                       s_p4, d_p4 and phase 1 or 2 (P4's gate switches on DB)
+p4_cc, p4_fc                       s_p4, c_p4 and phase 1 or 2 (P4's gate switches on CB)
+mr_c                               s_mri_c and either phase, or s_mr and phase 1 (MR's reference switch)
+mr_ci, mr_fi                       s_mri_c or s_mri_f and either phase (MR's gate switches on IN)
+mr_cc, mr_fc                       s_mr and phase 1 or 2 (MR's gate switches on CB)
 n1_d n2_d n3_d p4_d pr_d           d_X, closes at once, opens 2 to 5 ns after the enable falls
 mr_cb pr_cb p4_cb mr_in            c_X and i_mr, likewise
 iref_d                             d_iref, likewise
@@ -142,17 +147,23 @@ The subcircuits and their ports, in order, are listed below.
 ==============  ==============================================================================
 Subcircuit      Ports
 ==============  ==============================================================================
-bias            IREF DB VREFP VBN VE iref_d iref_d_n iref_b iref_b_n trk trk_n VDD VSS
-input_memory    IN CB VE VREFP mr_c mr_c_n mr_f mr_f_n mr_in mr_in_n mr_cb mr_cb_n
-                mr_k mr_k_n in_k in_k_n VDD VSS
+bias            IREF DB VDDA VREFP VBN VE iref_d iref_d_n iref_b iref_b_n trk trk_n VDD VSS
+input_memory    IN CB VE VREFP mr_c mr_c_n mr_ci mr_ci_n mr_fi mr_fi_n mr_cc mr_cc_n
+                mr_fc mr_fc_n mr_in mr_in_n mr_cb mr_cb_n mr_k mr_k_n in_k in_k_n VDDA VDD VSS
 divider         DB CB VE VREFP VBN n1_c n1_c_n n1_f n1_f_n n23_c n23_c_n n23_f n23_f_n
-                p4_c p4_c_n p4_f p4_f_n pr_c pr_c_n pr_f pr_f_n n1_d n1_d_n n2_d n2_d_n
+                p4_c p4_c_n p4_cd p4_cd_n p4_fd p4_fd_n p4_cc p4_cc_n p4_fc p4_fc_n
+                pr_c pr_c_n pr_f pr_f_n n1_d n1_d_n n2_d n2_d_n
                 n3_d n3_d_n p4_d p4_d_n pr_d pr_d_n pr_cb pr_cb_n p4_cb p4_cb_n
                 n1_k n1_k_n n2_k n2_k_n n3_k n3_k_n p4_k p4_k_n pr_k pr_k_n db_k db_k_n
-                VDD VSS
-comparator      CB CMPO VREFP VBN az az_n cl cl_n VDD VSS
-drivers         CLK s_n1 s_n23 s_p4 s_pr s_mr s_mri_c s_mri_f d_n1 d_n2 d_n3 d_p4 d_pr d_iref
-                c_mr c_pr c_p4 i_mr az k_n1 k_n2 k_n3 k_p4 k_pr k_mr k_in k_db, then the drive
-                pairs in the order of the bias, input_memory, divider and comparator ports
-                above (iref_d iref_d_n ... db_k db_k_n az az_n cl cl_n), VDD VSS
+                VDDA VDD VSS
+comparator      CB CMPO VREFP VBN az az_n cl cl_n VDDA VDD VSS
+drivers         VDD VSS CLK s_n1 s_n23 s_p4 s_pr s_mr s_mri_c s_mri_f d_n1 d_n2 d_n3 d_p4
+                d_pr d_iref c_mr c_pr c_p4 i_mr az k_n1 k_n2 k_n3 k_p4 k_pr k_mr k_in k_db,
+                then the drive pairs in the order of the bias, input_memory, divider and
+                comparator ports above (iref_d iref_d_n ... db_k db_k_n az az_n cl cl_n)
 ==============  ==============================================================================
+
+The supply ports of the drivers come first. ngspice replaces a node name
+that matches a parameter (every deck defines vdd) when it stands beyond
+the 99th port of a subcircuit, so at the end of the drivers' 105 ports
+VDD was lost.

@@ -91,7 +91,7 @@ XM5   VDDA gp   VDD  VDD  sg13_lv_pmos w={384u - 383.85u*loop_open} l=0.13u ng={
 XCd   VSS  VDDA VSS  VSS  sg13_lv_nmos w=1000u l=5u ng=200 $ 60 pF
 
 * VREFP line
-* Every sampling cell connects a 1 pF fine hold capacitor to VREFP, so the
+* Every sampling cell connects a 3 pF fine hold capacitor to VREFP, so the
 * line carries a large capacitor to keep the kick within a few mV.
 XMrp  VREFP VREFP VDDA VDDA sg13_lv_pmos w=48u l=1u ng=8   $ fine unit as diode at J
 XMrn  VREFP VBN mrn  VSS  sg13_lv_nmos w=16u l=1u   ng=4   $ VBN unit, J

@@ -8,22 +8,28 @@ fine) memory cells halves a 40 uA reference once per bit, its three
 copying phases per division cancelling the mismatch of the two cells
 that share the current. A current comparator decides whether each half
 is subtracted from the residue held in the input memory, and a ninth
-division to half an LSB rounds the code. The analog blocks are
-hand-written SPICE on the kit's sg13_lv MOS devices and cap_cmim
+division to half an LSB rounds the code. The memory cells run from their
+own rail VDDA, which the bias block regulates to the top of a replica
+stack, so that N and P cells end their coarse halves at the same virtual
+earth VE at every corner. The analog blocks are hand-written SPICE on the
+kit's sg13_lv MOS devices, thin-oxide MOS decoupling and cap_cmim
 capacitors. The sequencer is synthesisable SystemVerilog, run inside
 ngspice through d_cosim and Verilator.
 
 ## 1 Block diagram
 
 The blocks meet on two buses, the divider bus DB and the comparator bus
-CB, and idle outputs are parked on the virtual-earth line VE.
+CB, and idle outputs are parked on the virtual-earth line VE. The cells
+take VDDA and VREFP from the bias block, and the drivers, the comparator's
+output stages and the sequencer run from VDD.
 
 ```
    IREF 40 uA                                                  IN 0..40 uA, 2 pF
       |                                                              |
-+-----+------+  VREFP, VBN, VE                                +------+-------+
++-----+------+  VDDA, VREFP, VBN, VE                          +------+-------+
 |    bias    |----------------------------------------------->| input_memory |
-+-----+------+                                                |  MR, S2I N   |
+| VDDA rail  |                                                |  MR, S2I N   |
++-----+------+                                                |              |
       | IREF in bit 1                                         +------+-------+
       v                                                              |
 DB ===+======+======+======+=======+===========                      |
@@ -42,39 +48,61 @@ CLK, RST_N, START --> sequencer (SystemVerilog in d_cosim) --> drivers --> switc
 
 ## 2 Results
 
-The figures below come from the sign-off run of 25 December 2026
-(`signoff run signoff/firm_halver.toml` on a clean clone, verdict
-SIGNOFF OPEN), on the schematic netlists with junction areas and
-estimated wire loads. No layout is drawn yet. Nominal devices unless
-samples are given. Only a run that ends in SIGNOFF PASS is a sign-off;
-until then the items in signoff/pending stand open.
+The figures below come from the sign-off run of this commit on a clean
+clone (`signoff run signoff/firm_halver.toml`, 25 December 2026), on the
+schematic netlists with junction areas and estimated wire loads, where
+the Run column says sign-off. Where it names a bench, the figure comes
+from `signoff sim signoff/firm_halver.toml BENCH` on the same netlists.
+No layout is drawn yet. Nominal devices unless samples are given. Only a
+run that ends in SIGNOFF PASS is a sign-off; until then the items in
+signoff/pending stand open. The table lists every locked row and the
+project's own rows.
 
-| Row | Limit | tt | slow | fast | State |
-|-----|-------|----|------|------|-------|
-| conversion_27u3, code error for 27.3 uA | within 1 LSB | -8.72 LSB (166) | -26.72 LSB (148) | -2.72 LSB (172) | missed |
-| supply_current | at most 480 uA | 375 uA | | | met |
-| transfer_typical, worst of six inputs | at most 1 LSB | 4.64 LSB | | | missed |
-| zero_scale, 0 uA | within 1 LSB | 0 | 0 | +1 | met |
-| full_scale, 39.8 uA | within 1 LSB | +0.28 | -0.72 | +0.28 | met |
-| supply_step, 100 mV at cycle 40 | within 1 LSB | 14 LSB | 30 LSB | | missed |
-| divider_20u, 10 samples | within 0.2 % | +0.09 to +0.19 % | -1.40 to -0.87 % | +1.09 to +1.33 % | missed |
-| divider_40u, 10 samples | within 0.2 % | -0.61 to -0.55 % | -0.63 to -0.34 % | -1.33 to -1.22 % | missed |
-| sampling_loop_stability | at least 60 deg | 80.9 deg | 62.9 deg | 82.6 deg | met |
-| comparator_delay, 40 nA | at most 50 ns | 6.9 ns | 23.2 ns | 9.1 ns | met |
-| comparator_offset, mean and 3 sigma of 20 samples | within 60 nA | -9.6 to +8.9 nA | -24.3 to +50.3 nA | -9.9 to +12.5 nA | met |
-| sequencer_bench, sequencer_codes, sequencer_reset | 0 failures, 256 codes, 0 unknown | 0, 256, 0 | | | met |
-| hold_droop (project row) | within 2 nA | 175 nA | 83 nA | 792 nA | missed |
-| subtraction_error (project row) | within 3 nA | -166 nA | -874 nA | +224 nA | missed |
-| step_in_decision (project row), 20.25 uA | within 1 LSB | 5 LSB | 20 LSB | | missed |
-| conversion_slow_hot (project row), ss, 1.08 V, 105 C | within 1 LSB | | -16.72 LSB | | missed |
-| divider_40u_slow_hot (project row), ss, 1.08 V, 105 C | within 0.2 % | | +1.19 % | | missed |
-| noise_at_decision (project row), estimate from .noise | at most 0.03 LSB rms | 1.37 LSB rms | 1.24 LSB rms | 1.42 LSB rms | missed |
+| Row | Limit | tt | slow | fast | State | Run |
+|-----|-------|----|------|------|-------|-----|
+| conversion_27u3, first conversion of 27.3 uA | within 1 LSB | -13.72 LSB (161) | +80.28 LSB (255) | -22.72 LSB (152) | missed | sign-off |
+| supply_current | at most 480 uA | 418 uA | | | met | sign-off |
+| transfer_typical, worst of six inputs | at most 1 LSB | not finished | | | listed | sign-off, still running |
+| zero_scale, 0 uA | within 1 LSB | 0 | 0 | +4 | missed at fast | sign-off |
+| full_scale, 39.8 uA | within 1 LSB | -22.72 | -0.72 | -38.72 | missed | sign-off |
+| supply_step, 100 mV at cycle 40 | within 1 LSB | 3 LSB | -81 LSB | | missed | sign-off |
+| divider_20u, 10 samples | within 0.2 % | +0.02 to +0.19 % | +0.19 to +0.33 % | -0.37 to -0.15 % | met at tt | sign-off |
+| divider_40u, 10 samples | within 0.2 % | -0.33 to -0.16 % | -0.15 to +0.18 % | -0.37 to -0.14 % | met at slow | sign-off |
+| sampling_loop_stability, VDDA regulator included | at least 60 deg | not finished | not finished | 69.1 deg (VDDA), cells 88 to 99 deg | see below | sign-off, still running |
+| comparator_delay, 40 nA | at most 50 ns | 7.6 ns | 9.6 ns | 9.5 ns | met | comparator |
+| comparator_offset, 20 samples | within 60 nA | -7.5 to +4.5 nA (12 of 20) | -0.5 nA | -1.5 nA | met at tt so far | comparator, still running |
+| sequencer_bench, sequencer_codes, sequencer_reset | 0 failures, 256 codes, 0 unknown | 0, 256, 0 | | | met | sign-off |
+| hold_droop (project row) | within 2 nA | 249 nA | 80 nA | 1385 nA | missed | hold |
+| pr_hold_drift (project row), 0.8 us | within 1 nA | 5.9 nA | | | missed | hold |
+| subtraction_error (project row) | within 3 nA | -205 nA | +496 nA | -1022 nA | missed | subtraction |
+| step_in_decision (project row), 20.25 uA | within 1 LSB | 64 LSB | | | missed | step_decision |
+| conversion_slow_hot (project row), ss, 1.08 V, 105 C | within 1 LSB | | not right yet | | missed | sign-off |
+| divider_40u_slow_hot (project row), ss, 1.08 V, 105 C | within 0.2 % | | +0.02 % | | met | divider |
+| noise_at_decision (project row), estimate from .noise | at most 0.03 LSB rms | 1.37 LSB rms | 1.24 LSB rms | 1.42 LSB rms | missed | noise, before the rail |
+
+The rail itself gives VDDA 0.788 V at tt, 0.924 V at slow and 0.625 V at
+fast at the end of a conversion, and a 100 mV step of VDD moves it by
+-0.3 mV at tt and +1.3 mV at slow (sign-off). The first conversion after
+reset still starts from empty hold capacitors, which pull VDDA by 242 mV
+and VREFP by 407 mV in bit 1 at tt, and MR is still one pair, so the
+whole-converter rows that were met before the move onto the rail
+(zero_scale at fast, full_scale) are missed now and listed.
+
+The sign-off run of this commit had not finished when these figures
+were taken: transfer, the loops at tt and slow, the comparator's slow
+and fast samples, hold, subtraction, noise, step_decision and the
+planted fault were still running, so their figures come from the bench
+runs named or are not given. At fast the loops bench flagged N2 and
+N3's fine loop as positive feedback, because its phase at 1 kHz was
+-93 degrees below a dominant pole under 1 kHz. The bench now calls only
+a phase beyond 135 degrees positive feedback, and that change has not
+been run yet.
 
 The rows of the real-number model (dnl, inl, model_agreement) and of
 the sequencer's OpenROAD flow are not built yet. The planted fault
 (auto-zero drives of the comparator swapped) is caught by
-comparator_delay at every corner. The causes of the misses and the
-attempts made so far are kept in the design notes.
+comparator_delay. The causes of the misses and the attempts made so far
+are kept in the design notes.
 
 
 ## 3 Use
