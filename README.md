@@ -140,7 +140,7 @@ package, then calls `make test`.
 |------|----------|
 | netlist/ | one block a file: bias, input_memory, divider, comparator, drivers, and the top level firm_halver |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| benches/ | ngspice decks, one a bench, the sampling-loop cores that the loops and noise benches share, and the converter measurement script |
+| benches/ | ngspice decks, one a bench, the sampling-loop cores that the loops and noise benches share, the converter measurement script and the divider's transfer-error split |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the measurement tests, the sequencer testbench and the planted faults |
 | doc/ | block interfaces, the design review table and the design notes |
