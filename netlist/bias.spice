@@ -72,7 +72,7 @@ XMsy  VDD  su   ya   VSS  sg13_lv_nmos w=1u  l=1u   ng=1   $ as msu
 * VDDA and ya are the slow nodes. The capacitor integrates at ya for the
 * DC accuracy and the resistor's zero returns the phase at crossover.
 XRz   ya   yz   VSS  rppd w=1u l=120u                        $ 31 kOhm, the loop crosses at 19 to 30 MHz
-XCc   yz   VSS  cap_cmim w=45u l=45u                         $ 3 pF, zero a quarter of the crossover when fast
+XCc   yz   VSS  cap_cmim w=45u l=45u                         $ 3 pF, zero at 1.7 MHz, a tenth of the crossover
 
 * Pass device
 * The pass device mirrors a diode at gp, so its gate is driven from a low
