@@ -22,18 +22,18 @@ COLUMNS = ["time", "vdda", "db", "ve", "n1", "n2", "n3", "p4", "pr", "ipr",
            "i_n1", "i_n2", "i_n3", "i_p4", "i_pr",
            "g_n1", "g_n2", "g_n3", "g_p4", "g_pr"]
 
-# bench cycle in which each group samples on DB
+# bench cycle in which each cell or pair samples on DB
 SAMPLINGS = [
-    ("b1_n23a", 1, ["n2", "n3"]),
-    ("b1_p4",   2, ["p4"]),
-    ("b1_n1",   3, ["n1"]),
-    ("b1_n23b", 4, ["n2", "n3"]),
-    ("b1_pr",   5, ["pr"]),
-    ("b2_n23a", 10, ["n2", "n3"]),
-    ("b2_p4",   11, ["p4"]),
-    ("b2_n1",   12, ["n1"]),
-    ("b2_n23b", 13, ["n2", "n3"]),
-    ("b2_pr",   14, ["pr"]),
+    ("b1_n23a", 1),
+    ("b1_p4",   2),
+    ("b1_n1",   3),
+    ("b1_n23b", 4),
+    ("b1_pr",   5),
+    ("b2_n23a", 10),
+    ("b2_p4",   11),
+    ("b2_n1",   12),
+    ("b2_n23b", 13),
+    ("b2_pr",   14),
 ]
 
 # cycle, delivering cell, the cycle in which it sampled, receiver
@@ -126,7 +126,7 @@ def split(table):
     figures = []
 
     vstar = {}
-    for name, cycle, cells in SAMPLINGS:
+    for name, cycle in SAMPLINGS:
         moment = fine_end(cycle)
         vstar[cycle] = average(table, "db", moment)
         excursion = average(table, "db", coarse_end(cycle)) - average(table, "ve", coarse_end(cycle))
@@ -135,7 +135,7 @@ def split(table):
 
     spreads = []
     for bit in ("b1", "b2"):
-        levels = [vstar[cycle] for name, cycle, cells in SAMPLINGS if name.startswith(bit)]
+        levels = [vstar[cycle] for name, cycle in SAMPLINGS if name.startswith(bit)]
         spreads.append(1e3 * (max(levels) - min(levels)))
     figures.append(("ve_diff_mv", max(spreads)))
 
