@@ -62,15 +62,15 @@ project's own rows.
 |-----|-------|----|------|------|-------|-----|
 | conversion_27u3, first conversion of 27.3 uA | within 1 LSB | -13.72 LSB (161) | +80.28 LSB (255) | -22.72 LSB (152) | missed | sign-off |
 | supply_current | at most 480 uA | 418 uA | | | met | sign-off |
-| transfer_typical, worst of six inputs | at most 1 LSB | not finished | | | listed | sign-off, still running |
+| transfer_typical, worst of six inputs | at most 1 LSB | timed out | | | listed | sign-off timed out at 60 minutes |
 | zero_scale, 0 uA | within 1 LSB | 0 | 0 | +4 | missed at fast | sign-off |
 | full_scale, 39.8 uA | within 1 LSB | -22.72 | -0.72 | -38.72 | missed | sign-off |
 | supply_step, 100 mV at cycle 40 | within 1 LSB | 3 LSB | -81 LSB | | missed | sign-off |
 | divider_20u, 10 samples | within 0.2 % | +0.02 to +0.19 % | +0.19 to +0.33 % | -0.37 to -0.15 % | met at tt | sign-off |
 | divider_40u, 10 samples | within 0.2 % | -0.33 to -0.16 % | -0.15 to +0.18 % | -0.37 to -0.14 % | met at slow | sign-off |
-| sampling_loop_stability, VDDA regulator included | at least 60 deg | not finished | not finished | 69.1 deg (VDDA), cells 88 to 99 deg | see below | sign-off, still running |
+| sampling_loop_stability, VDDA regulator included | at least 60 deg | timed out | timed out | 69.1 deg (VDDA), cells 88 to 117 deg | met at fast | loops (fast); sign-off timed out at 30 minutes |
 | comparator_delay, 40 nA | at most 50 ns | 7.6 ns | 9.6 ns | 9.5 ns | met | comparator |
-| comparator_offset, 20 samples | within 60 nA | -7.5 to +4.5 nA (12 of 20) | -0.5 nA | -1.5 nA | met at tt so far | comparator, still running |
+| comparator_offset, mean and 3 sigma | within 60 nA | -15.0 to +9.1 nA (20 samples) | -14.5 to +9.5 nA (19 samples) | -1.5 nA (nominal) | met at tt and slow | comparator |
 | sequencer_bench, sequencer_codes, sequencer_reset | 0 failures, 256 codes, 0 unknown | 0, 256, 0 | | | met | sign-off |
 | hold_droop (project row) | within 2 nA | 249 nA | 80 nA | 1385 nA | missed | hold |
 | pr_hold_drift (project row), 0.8 us | within 1 nA | 5.9 nA | | | missed | hold |
@@ -88,15 +88,18 @@ and VREFP by 407 mV in bit 1 at tt, and MR is still one pair, so the
 whole-converter rows that were met before the move onto the rail
 (zero_scale at fast, full_scale) are missed now and listed.
 
-The sign-off run of this commit had not finished when these figures
-were taken: transfer, the loops at tt and slow, the comparator's slow
-and fast samples, hold, subtraction, noise, step_decision and the
-planted fault were still running, so their figures come from the bench
-runs named or are not given. At fast the loops bench flagged N2 and
-N3's fine loop as positive feedback, because its phase at 1 kHz was
--93 degrees below a dominant pole under 1 kHz. The bench now calls only
-a phase beyond 135 degrees positive feedback, and that change has not
-been run yet.
+The sign-off run was made on the commit before the comparator bench
+took the composite units, so its comparator rows and its planted fault
+failed. Those figures come from the comparator bench on the final
+netlists (fast offset samples not run). In that run the loops bench ran
+past its 30-minute limit at every corner and transfer past 60 minutes;
+the loops bench now has 60 minutes, and at fast alone it took 21. At
+fast the loops bench had also flagged N2 and N3's fine loop as positive
+feedback, because its phase at 1 kHz was -93 degrees below a dominant
+pole under 1 kHz. The bench now calls only a phase beyond 135 degrees
+positive feedback, and the loops bench run at fast after that change
+gives the figures in the table. The loops at tt and slow were not run
+after it.
 
 The rows of the real-number model (dnl, inl, model_agreement) and of
 the sequencer's OpenROAD flow are not built yet. The planted fault
