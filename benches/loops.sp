@@ -44,7 +44,11 @@ set copies = (
 foreach loop $loops
   save xb{$loop}.forward xb{$loop}.back v.xb{$loop}.vinj#branch
 end
-save xreg.vdda
+set cores = ( xn23c xn23f xp4c xp4f xn1c xn1f xprc xprf xmrc xmrf xmrdc xmrdf
++ xp4bc xp4bf xmrbc xmrbf xreg )
+foreach core $cores
+  save {$core}.vdda
+end
 
 * operating point
 op
@@ -52,6 +56,21 @@ foreach loop $loops
   let node_{$loop} = v(xb{$loop}.back)
 end
 let vdda_v = v(xreg.vdda)
+
+* An operating point from ngspice's transient fallback leaves the rails
+* far from regulation, so every core's VDDA must sit within 20 mV of the
+* regulator core's and above 0.5 V.
+let misplaced = 0
+foreach core $cores
+  let level = v({$core}.vdda)
+  if level < 0.5 or abs(level - vdda_v) > 0.02
+    echo "{$core}: VDDA at $&level V against $&vdda_v V, no valid operating point"
+    let misplaced = misplaced + 1
+  end
+end
+if misplaced > 0
+  quit 1
+end
 
 * copies against the blocks
 let copied = vector(17)*0 + 1

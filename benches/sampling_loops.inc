@@ -11,9 +11,14 @@
 .param choke  = 1e9
 
 * Held gates and the comparator's coupled nodes leave the operating point
-* to gmin stepping, which takes half a minute per solve. A 1e11 Ohm shunt
-* on every node settles it at once and is far below any loop's conductance.
-.option rshunt=1e11
+* to gmin stepping. With the seventeen regulators of the rail it failed
+* at every corner with a 1e11 Ohm shunt on every node and at fast with
+* 1e9, and ngspice's transient fallback then left the rails near 0.33 V.
+* A 1e8 Ohm shunt (10 nS) converges in 20 to 70 s at every corner. It is
+* far below any node's admittance at a loop's unity gain (1 pF has 63 uS
+* at 10 MHz), and the loops bench checks every core's VDDA before it
+* trusts the operating point.
+.option rshunt=1e8
 
 .model dbench d(is=1e-15 n=1)
 

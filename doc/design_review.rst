@@ -189,35 +189,41 @@ the bench that will show it.
 ====  ==================================  ========  ====================================  ==============================  ======================
 Ref   Failing case                        Severity  Fix                                   Bench or run                    Ran
 ====  ==================================  ========  ====================================  ==============================  ======================
-W1    The first conversion after reset    serious   Open. Keep the reference and sink-    conversion (first conversion    W1RAN
-      starts from empty hold capacitors.            gate switches closed with the nodes   at slow and fast), divider
-      At slow N2 and N3 pull VREFP to               parked while the sequencer is idle,   with the writes removed
-      0.76 V and their fine PMOS ends               for 0.8 us at slow, and drop the
-      off. The divider bench's eight                bench's writes
-      writes hide it
+W1    The first conversion after reset    serious   Open. Keep the reference and sink-    conversion (first conversion    conversion at tt: VDDA
+      starts from empty hold capacitors.            gate switches closed with the nodes   at slow and fast), divider      moves 242 mV and VREFP
+      At slow N2 and N3 pull VREFP to               parked while the sequencer is idle,   with the writes removed         407 mV in bit 1 of the
+      0.76 V and their fine PMOS ends               for 0.8 us at slow, and drop the                                      first conversion
+      off. The divider bench's eight                bench's writes                                                        (sign-off); slow, fast
+      writes hide it                                                                                                      and the divider
+                                                                                                                          without its writes not
+                                                                                                                          run; open
 W2    Only bits 1 and 2 are levelled.     serious   Open. Extend the divider bench to     divider (all nine divisions)    not run
       From bit 3 on the P cells sit 24              all nine divisions and choose the
       to 48 mV above VE and the N cells             densities for the least summed
       11 to 37 mV below, 12 to 19 nA a              error
       division, near -1.2 LSB of DNL
-W3    Every dummy holds VDD on its gate   serious   Open. Drop the coarse and sink-gate   hold (pr_drift_na, drift_na)    W3RAN
-      through the hold and tunnels into             dummies, whose injection the fine
-      the held gate, 149 pA for a 2u                step absorbs, and cancel the fine
-      dummy at fast, 40 to 60 % of PR's             injection with a small capacitor
-      drift                                         from the complementary drive
-W4    MR is one pair, 28u/1u with 30 to   serious   Open. MR's residue pair at divider    subtraction, comparator with    W4RAN
-      43 uS, about 48 nA of error at                density comes with MR's two pairs     MR attached
-      the comparator and about 126 nA a             (mr_residue_pair in the pending
-      subtraction in late bits                      list)
+W3    Every dummy holds VDD on its gate   serious   Open. Drop the coarse and sink-gate   hold (pr_drift_na, drift_na)    hold at tt: PR 5.9 nA,
+      through the hold and tunnels into             dummies, whose injection the fine                                     MR 249 nA, MR 80 nA at
+      the held gate, 149 pA for a 2u                step absorbs, and cancel the fine                                     slow and 1385 nA at
+      dummy at fast, 40 to 60 % of PR's             injection with a small capacitor                                      fast (hold); the fix
+      drift                                         from the complementary drive                                          not tried yet; open
+W4    MR is one pair, 28u/1u with 30 to   serious   Open. MR's residue pair at divider    subtraction, comparator with    subtraction: -205 nA
+      43 uS, about 48 nA of error at the            density comes with MR's two pairs     MR attached                     at tt, +496 nA at
+      comparator and about 126 nA a                 (mr_residue_pair in the pending                                       slow, -1022 nA at fast
+      subtraction in late bits                      list)                                                                 (sign-off); open
 W5    3 pF fine capacitors leave 1.8 to   serious   Open. A longer fine half or a 1.5 pF  loops (fine unity gain),        not run
       3.2 % of the fine step unsettled              fine capacitor, with W2 shrinking     divider
       at the end of the 47 ns half,                 the step
       11 to 31 nA a transfer
-W6    The regulator's Rz and Cc to        minor     Open. More mid-band gain (Rz three    rail (load_step_40ns_mv),       W6RAN
-      ground leave a slow tail: -0.8 mV             times, Cc a third) and more DC gain,  divider (vdda_ripple_mv)
-      100 ns after a 20 uA load step,               then the loop margin again
-      2 to 6 nA a transfer, and a set
-      point 1.7 to 2.5 mV off
+W6    The regulator's Rz and Cc to        minor     Fixed. A 10 pF fast path from VDDA    rail (load_step_40ns_mv),       rail: -0.58, -0.90,
+      ground leave a slow tail: -0.8 mV             to the source of the pass mirror      divider (vdda_ripple_mv)        -0.38 mV left 40 ns
+      100 ns after a 20 uA load step, 2             driver M3, degenerated by 1 kOhm,                                     after the load step at
+      to 6 nA a transfer, and a set                 twice the amplifier tail and Cc of                                    tt, slow, fast (rail);
+      point 1.7 to 2.5 mV off                       0.5 pF (Design notes, section 5.9)                                    regulator loop 75.0,
+                                                                                                                          81.5, 74.4 deg
+                                                                                                                          (loops); VDDA ripple
+                                                                                                                          1.62 mV at tt
+                                                                                                                          (divider)
 ====  ==================================  ========  ====================================  ==============================  ======================
 
 The reviewer found sound: the joint N2 and N3 loops (82 to 91 degrees

@@ -52,7 +52,7 @@ XCm   vm   VSS  cap_cmim w=26u l=26u                         $ 1 pF, filters VDD
 XMbn  pb   VBN  mbn  VSS  sg13_lv_nmos w=4u  l=1u   ng=1   $ a quarter of a VBN unit, J/4
 XMbns mbn  VBN  VSS  VSS  sg13_lv_nmos w=1u  l=1u   ng=1   $ its lower half
 XMbp  pb   pb   VDD  VDD  sg13_lv_pmos w=16u l=2u   ng=2   $ tail reference
-XMt   tail pb   VDD  VDD  sg13_lv_pmos w=32u l=2u   ng=4   $ 9 uA, saturated with 0.18 V when slow
+XMt   tail pb   VDD  VDD  sg13_lv_pmos w=64u l=2u   ng=8   $ 18 uA, saturated with 0.18 V when slow
 XCt   tail VSS  cap_cmim w=26u l=26u                         $ 1 pF
 XM1a  ya   vs   tail tail sg13_lv_pmos w=16u l=1u   ng=2   $ weak inversion for gm, bodies on the tail
 XM1b  yb   vm   tail tail sg13_lv_pmos w=16u l=1u   ng=2   $ as M1a
@@ -70,23 +70,32 @@ XMsy  VDD  su   ya   VSS  sg13_lv_nmos w=1u  l=1u   ng=1   $ as msu
 
 * Compensation
 * VDDA and ya are the slow nodes. The capacitor integrates at ya for the
-* DC accuracy and the resistor's zero returns the phase at crossover.
-XRz   ya   yz   VSS  rppd w=1u l=120u                        $ 31 kOhm, the loop crosses at 19 to 30 MHz
-XCc   yz   VSS  cap_cmim w=45u l=45u                         $ 3 pF, zero at 1.7 MHz, a tenth of the crossover
+* DC accuracy, and VDDA's error after a load step decays with Rz Cc, so
+* Cc is small and the fast path at M3's source returns the phase.
+XRz   ya   yz   VSS  rppd w=1u l=120u                        $ 31 kOhm
+XCc   yz   VSS  cap_cmim w=18u l=18u                         $ 0.5 pF, a load step's tail gone within 50 ns
 
 * Pass device
 * The pass device mirrors a diode at gp, so its gate is driven from a low
 * impedance and the gate pole sits near 200 MHz.
-XM3   gp   ya   VSS  VSS  sg13_lv_nmos w=4u  l=0.5u ng=1   $ 12 to 30 uA, small gate on ya
+XM3   gp   ya   s3   VSS  sg13_lv_nmos w=4u  l=0.5u ng=1   $ 12 to 30 uA, small gate on ya
+XR3   s3   VSS  VSS  rppd w=1u l=4u                          $ 1 kOhm degeneration
 XM4   gp   gp   VDD  VDD  sg13_lv_pmos w=24u l=0.13u ng=4  $ a 16th of the pass device
 * The loops bench sets loop_open=1, which shrinks the pass device to one
 * narrow finger, so that a copy outside the block closes the regulator's
 * loop through the bench's injection at the pass gate.
 XM5   VDDA gp   VDD  VDD  sg13_lv_pmos w={384u - 383.85u*loop_open} l=0.13u ng={64 - 63*loop_open} $ 550 uA with 0.156 V when slow
 
+* Fast path
+* A dip of VDDA pulls M3's source down through Cf and turns the pass
+* device up within the gate pole, ahead of the amplifier. Cf returns to
+* M3's source rather than to gp, because gp follows VDD and a capacitor
+* there put 30 to 60 mV of a 10 ns supply step onto VDDA.
+XCf   VDDA s3   cap_cmim w=82u l=82u                         $ 10 pF
+
 * Decoupling
 * The cells step VDDA's load by up to 40 uA at sampling events. 60 pF
-* keeps the first dip near 4 mV for the loop to recover. Thin oxide is
+* and the fast path keep the first dip near 3 mV. Thin oxide is
 * eight times denser than cap_cmim and stays inverted at every corner.
 XCd   VSS  VDDA VSS  VSS  sg13_lv_nmos w=1000u l=5u ng=200 $ 60 pF
 
