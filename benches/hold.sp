@@ -185,7 +185,10 @@ let start4 = 1
 let start5 = 1
 let final4 = -1
 let final5 = -1
-tran 1n 8.9u
+* Start from zero, as the converter does: with the rail's fast path the
+* operating point at slow no longer converged, not even through ngspice's
+* transient fallback. VDDA settles within 300 ns, before the fine cycle.
+tran 1n 8.9u uic
 let final = time[length(time) - 1]
 if final < stop - 1e-12
   echo "transient stopped at $&final"

@@ -40,6 +40,23 @@ set devices = ( xn23f.xdivider.xn3.xmf xp4f.xdivider.xp4.xmf xn1f.xdivider.xn1.x
 + xprf.xdivider.xpr.xmf xmrf.xinput.xmf xmrdf.xinput.xmf xp4bf.xdivider.xp4.xmf xmrbf.xinput.xmf )
 
 op
+
+* An operating point from ngspice's transient fallback leaves the rails
+* far from regulation, so every core's VDDA must sit within 20 mV of the
+* regulator core's and above 0.5 V.
+let reference = v(xreg.vdda)
+let misplaced = 0
+foreach rail $rails
+  let level = v($rail)
+  if level < 0.5 or abs(level - reference) > 0.02
+    echo "$rail at $&level V against $&reference V, no valid operating point"
+    let misplaced = misplaced + 1
+  end
+end
+if misplaced > 0
+  quit 1
+end
+
 let gms = vector(8)
 let index = 0
 foreach device $devices

@@ -404,6 +404,14 @@ reach after three of them.
    cell bias, fewer transfers per bit or a longer cycle would each have
    to change the architecture.
 
+   The noise bench shares the loops bench's cores, and on the rail its
+   operating point had come from ngspice's transient fallback as well
+   (section 5.10), so the figures above describe no regulated state. With
+   the 10 nS shunt and the same check of every core's VDDA, the sign-off
+   run of the regulator with its fast path gives 15 to 74 nA rms per
+   transfer (MR's loops the largest) and 1.98 LSB rms at tt, 1.93 at slow
+   and 1.91 at fast.
+
 5 Cell rail
 -----------
 
@@ -463,7 +471,8 @@ reach after three of them.
    of the bench, with PR parked on a line that two copies overloaded,
    gave 12 nA with 3 pF on the sink gate and 8.5 nA with 1 pF (attempts
    1 and 2, tt), and a larger sink (64u or 96u upper devices) made it
-   worse (20 and 26 nA, attempt 3). The row stays listed.
+   worse (20 and 26 nA, attempt 3). The row stays listed, with PR at
+   10.1 nA at tt in the hold bench of section 5.11.
 
 
 5.8 Loops bench guard at fast
@@ -541,3 +550,16 @@ reach after three of them.
    gain, and it now fails unless every core's VDDA sits within 20 mV of
    the regulator core's and above 0.5 V, so that an operating point from
    the fallback can no longer give a figure.
+
+5.11 Hold bench without an operating point at slow
+   In the sign-off run of the regulator with its fast path the hold bench
+   failed at slow: gmin and source stepping failed and ngspice's
+   transient fallback stopped with a time step too small. The bench now
+   starts from zero, as the conversion bench does, and VDDA settles within
+   300 ns, well before MR's fine cycle at 700 ns. Started from zero, the
+   hold bench gives MR's worst drift as 33.1, -22.8 and 820.4 nA and PR's
+   as 10.1, 3.4 and 76.0 nA at tt, slow and fast. The same bench on the
+   commit before the fast path gives 133 nA and 10.0 nA at tt, and 156 nA
+   and 10.0 nA at tt from its operating point, so the 249 nA and 5.9 nA
+   quoted before came from an older netlist.
+

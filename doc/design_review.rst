@@ -11,11 +11,12 @@ the places where the first implementation departed from the plan. The
 plan's revision onto the cell rail VDDA was reviewed twice (findings V1
 to V9), and a fifth round reviewed the design on the rail (W1 to W6).
 Each finding is kept below with the fix that the design carries and the
-bench that shows it. The last column gives what the sign-off run of the
-commit that moved the cells onto VDDA measured on the schematic
-netlists, unless it names another run. Figures of rows that this change
-did not touch are from the run before it. An item that is still missed
-stands in signoff/pending.
+bench that shows it. The last column gives what the run it names
+measured on the schematic netlists. In the fourth and fifth rounds,
+sign-off means the sign-off run of the commit that gave the regulator
+its fast path. Rows of the first three rounds that later changes did not
+touch keep the figures of the run they name. An item that is still
+missed stands in signoff/pending.
 
 1 First round
 -------------
@@ -65,9 +66,9 @@ R10   gout times VE difference uses up    serious   Cells on the rail VDDA with 
 R11   Fine-step injection is not          serious   P4 samples MR - PR and MR samples     subtraction (error_na)          -166 nA at tt, open
       cancelled in the subtraction                  P4; MR's fine switch has half-size
                                                     dummies
-R12   Sampled noise near 1 LSB rms at     serious   None found. The estimate gives 12 to  noise (decision_lsb_rms), a     1.37 LSB rms at tt,
-      the last decisions                            36 nA per transfer, and at a 100 ns   .noise estimate of every fine   open
-                                                    cycle even strong-inversion fine      sampling loop
+R12   Sampled noise near 1 LSB rms at     serious   None found. The estimate gives 12 to  noise (decision_lsb_rms), a     1.98 LSB rms at tt,
+      the last decisions                            36 nA per transfer, and at a 100 ns   .noise estimate of every fine   1.93 at slow, 1.91 at
+                                                    cycle even strong-inversion fine      sampling loop                   fast (sign-off), open
                                                     memories leave about 0.5 LSB rms
 R13   Bus-switch resistance moves the     serious   Gate switches sense on the bus side   divider (drain_ve_mv)           -6.6 to +6.1 mV at the
       delivering cell off its VE                    of the cell's own bus switch, which                                   cell nodes, the bus
@@ -92,9 +93,9 @@ S2    A supply step between auto-zero     serious   Replica push-pull stage on a
       and the decision gives a false                bus clamped and released with CB;     (step_decision bench at 20.25   slow, open
       input to the push-pull stage                  the decision is taken on the          uA)
                                                     difference
-S3    The absolute budget does not close  serious   One budget: offset 0.25, transfer     noise_at_decision (noise        1.37 LSB rms at tt,
-      once noise is counted, and                    errors 0.15, droop 0.01 and 3-sigma   bench)                          open
-      noiseless transients hide it                  noise 0.09 LSB, so noise within 0.03
+S3    The absolute budget does not close  serious   One budget: offset 0.25, transfer     noise_at_decision (noise        1.98 LSB rms at tt,
+      once noise is counted, and                    errors 0.15, droop 0.01 and 3-sigma   bench)                          1.93 at slow, 1.91 at
+      noiseless transients hide it                  noise 0.09 LSB, so noise within 0.03                                  fast (sign-off), open
                                                     LSB rms in a project row
 ====  ==================================  ========  ====================================  ==============================  ======================
 
@@ -108,18 +109,18 @@ and RC-timed drivers. The findings of their review are kept below.
 ====  ==================================  ========  ====================================  ==============================  ======================
 Ref   Failing case                        Severity  Fix                                   Bench or run                    Ran
 ====  ==================================  ========  ====================================  ==============================  ======================
-F1    Memory output conductance is 3 to   serious   Cells on the regulated rail VDDA      supply_step (code_shift_lsb,    VDDA -0.3 mV at tt,
-      33 times the 0.5 uS budget, so a              (fourth round). MR is still one pair  vdda_step_mv)                   +1.3 mV at slow; shift
-      100 mV supply step moves the code             with 30 to 43 uS (finding W4)                                         3 and -81 LSB, open
-      by 7 to 10 LSB
-F2    Switching the clamp replica's sink  serious   Replica sinks stay on VBN and the     conversion (code_error_lsb)     code 166 at tt, open
-      gates onto VBN pulls VBN down by              replica runs at 4J all the time
+F1    Memory output conductance is 3 to   serious   Cells on the regulated rail VDDA      supply_step (code_shift_lsb,    VDDA -0.6 mV at tt,
+      33 times the 0.5 uS budget, so a              (fourth round). MR is still one pair  vdda_step_mv)                   +0.6 mV at slow; shift
+      100 mV supply step moves the code             with 30 to 43 uS (finding W4)                                         4 and -81 LSB
+      by 7 to 10 LSB                                                                                                      (sign-off), open
+F2    Switching the clamp replica's sink  serious   Replica sinks stay on VBN and the     conversion (code_error_lsb)     code 160 at tt
+      gates onto VBN pulls VBN down by              replica runs at 4J all the time                                       (sign-off), open
       109 mV while PR samples its sink,
       so every half is about 114 nA high
       at tt
-F3    The divider bench reads PR at its   minor     The divider bench reads PR with CB    divider (error_40u_pct)         divider_40u -0.33 to
-      own sampled VE and the comparator             held at VREFP. The comparator bench                                   -0.16 % at tt, open
-      bench uses ideal cells, so neither            still uses its own rail and units
+F3    The divider bench reads PR at its   minor     The divider bench reads PR with CB    divider (error_40u_pct)         divider_40u -0.29 to
+      own sampled VE and the comparator             held at VREFP. The comparator bench                                   -0.08 % at tt
+      bench uses ideal cells, so neither            still uses its own rail and units                                     (sign-off), open
       sees F1 or F2
 F4    The converter benches gave the      minor     Every deck uses 500 ps                conversion (reclose_ns)         0 ns at tt, slow, fast
       sequencer 400 ps of clock-to-Q
@@ -133,40 +134,44 @@ F4    The converter benches gave the      minor     Every deck uses 500 ps      
 The second round of the architecture's review replaced the held VREFP
 with the regulated cell rail VDDA. Its findings are kept below with the
 design as built on the rail. The last column gives what the runs named
-in it measured on the schematic netlists of the commit that moved the
-cells onto VDDA.
+in it measured on the schematic netlists, where sign-off means the
+sign-off run of the commit that gave the regulator its fast path.
 
 ====  ==================================  ========  ====================================  ==============================  ======================
 Ref   Failing case                        Severity  Fix                                   Bench or run                    Ran
 ====  ==================================  ========  ====================================  ==============================  ======================
-V1    A held VREFP leaves VDD in the      serious   Cells, VREFP and the park line on     supply_step, step_decision      VDDA -0.3 mV at tt,
-      fine currents and the P coarse                VDDA, regulated against VSS from VDD  (vdda_step_mv)                  +1.3 at slow
-      nodes, about 30 nA per N-to-P                                                                                       (supply_step); open
-      transfer after a 100 mV step
+V1    A held VREFP leaves VDD in the      serious   Cells, VREFP and the park line on     supply_step, step_decision      VDDA -0.6 mV at tt,
+      fine currents and the P coarse                VDDA, regulated against VSS from VDD  (vdda_step_mv)                  +0.6 mV at slow, peaks
+      nodes, about 30 nA per N-to-P                                                                                       4.8 and 5.3 mV
+      transfer after a 100 mV step                                                                                        (sign-off,
+                                                                                                                          supply_step); open
 V2    A VE that follows VDD leaves the    serious   VDDA set by a replica stack (a fine   divider (excursion_*_mv,        -3.3 to +19.3 mV at tt
       N cells about 190 mV from it at               unit on an N coarse replica at J), so vstar_*_mv)                     (divider), open
       slow or fast                                  both cell types sit at VE
-V3    One coarse NMOS cannot sit at VE    serious   Not built yet. MR's two pairs come    subtraction (MR excursion on    MR +8.9 mV on IN,
-      at two currents (MR at 70 and                 with the next issue of the project's  IN and CB)                      -14.4 on CB at tt
-      30 uA)                                        plan                                                                  (subtraction), open
-V4    Steering IREF starves the bias      serious   VBN, the master mirror gate, holds    conversion (vdda_bit1_mv,       VDDA 242 mV, VREFP 407
+V3    One coarse NMOS cannot sit at VE    serious   Not built yet. MR's two pairs come    subtraction (MR excursion on    MR -0.6 mV on IN,
+      at two currents (MR at 70 and 30              with the next issue of the project's  IN and CB)                      -21.5 mV on CB at tt
+      uA)                                           plan                                                                  (sign-off,
+                                                                                                                          subtraction); open
+V4    Steering IREF starves the bias      serious   VBN, the master mirror gate, holds    conversion (vdda_bit1_mv,       VDDA 264 mV, VREFP 383
                                                     on its capacitor while IREF is        vrefp_bit1_mv)                  mV in bit 1 of the
                                                     steered, and every bias current of                                    first conversion at tt
-                                                    the rail and its replica comes from                                   (finding W1), open
-                                                    VBN
-V5    MR's photodiode pedestal is never   serious   Half-size dummies on MR's fine gate   subtraction (held_mr_ua)        MR holds 27.037 uA for
-      paired                                        switches. The pedestal row comes                                      27.3 at tt
-                                                    with MR's two pairs                                                   (subtraction), open
+                                                    the rail and its replica comes from                                   (sign-off, finding
+                                                    VBN                                                                   W1); open
+V5    MR's photodiode pedestal is never   serious   Half-size dummies on MR's fine gate   subtraction (held_mr_ua)        MR holds 27.086 uA for
+      paired                                        switches. The pedestal row comes                                      27.3 at tt (sign-off,
+                                                    with MR's two pairs                                                   subtraction); open
 V6    Restarting an MR pair kicks VREFP   serious   Not built yet (MR's pairs). The       divider (bench writes), first   first conversion
                                                     divider's fine gates charge VREFP     conversion (pending)            listed
                                                     from the operating point, and the
                                                     first conversion is listed
-V7    The comparator bus budget breaks    serious   Clamp replica of four fine units on   comparator (bus_ve_mv)          3.8 mV at tt
-      two rows                                      VDDA, so CB is clamped to VE                                          (comparator), open
-V8    Gate tunnelling outruns the hold    serious   PMOS hold capacitors on VDDA, NMOS    hold (drift_na, pr_drift_na)    MR 249 nA, PR 5.9 nA
-      budgets                                       memories 1 um long with a 2 um                                        at tt (hold), open
-                                                    lower half. PR's drift is a project
-                                                    row (pr_hold_drift)
+V7    The comparator bus budget breaks    serious   Clamp replica of four fine units on   comparator (bus_ve_mv)          3.8, 3.7 and 4.1 mV at
+      two rows                                      VDDA, so CB is clamped to VE                                          tt, slow and fast
+                                                                                                                          (sign-off,
+                                                                                                                          comparator); open
+V8    Gate tunnelling outruns the hold    serious   PMOS hold capacitors on VDDA, NMOS    hold (drift_na, pr_drift_na)    MR 33.1 nA, PR 10.1 nA
+      budgets                                       memories 1 um long with a 2 um lower                                  at tt (sign-off, hold
+                                                    half. PR's drift is a project row                                     from zero); open
+                                                    (pr_hold_drift)
 V9    The budgets of section 8 did not    minor     Stack 0.946 V at ss, 1.08 V, -40 C    loops (vdda_v), divider         VDDA 0.924 V at slow
       close, and the first-cut stack                with composite N coarse memories      (error_*_na)                    (conversion); lines
       was above VDD at slow                                                                                               open
@@ -183,33 +188,33 @@ switches for P4 and MR, the regulator's topology, and a divider bench
 that writes every cell eight times before it divides. A reviewer who had
 no part in the design read the specification, the plan and the netlists
 and checked them by hand and with short decks of its own. Its findings
-are kept below. None of them is fixed yet, and each stays open against
-the bench that will show it.
+are kept below. W6 is fixed, and the others stay open against the
+bench that will show them.
 
 ====  ==================================  ========  ====================================  ==============================  ======================
 Ref   Failing case                        Severity  Fix                                   Bench or run                    Ran
 ====  ==================================  ========  ====================================  ==============================  ======================
 W1    The first conversion after reset    serious   Open. Keep the reference and sink-    conversion (first conversion    conversion at tt: VDDA
-      starts from empty hold capacitors.            gate switches closed with the nodes   at slow and fast), divider      moves 242 mV and VREFP
-      At slow N2 and N3 pull VREFP to               parked while the sequencer is idle,   with the writes removed         407 mV in bit 1 of the
+      starts from empty hold capacitors.            gate switches closed with the nodes   at slow and fast), divider      moves 264 mV and VREFP
+      At slow N2 and N3 pull VREFP to               parked while the sequencer is idle,   with the writes removed         383 mV in bit 1 of the
       0.76 V and their fine PMOS ends               for 0.8 us at slow, and drop the                                      first conversion
-      off. The divider bench's eight                bench's writes                                                        (sign-off); slow, fast
-      writes hide it                                                                                                      and the divider
-                                                                                                                          without its writes not
-                                                                                                                          run; open
+      off. The divider bench's eight                bench's writes                                                        (sign-off); the
+      writes hide it                                                                                                      divider without its
+                                                                                                                          writes not run; open
 W2    Only bits 1 and 2 are levelled.     serious   Open. Extend the divider bench to     divider (all nine divisions)    not run
       From bit 3 on the P cells sit 24              all nine divisions and choose the
       to 48 mV above VE and the N cells             densities for the least summed
       11 to 37 mV below, 12 to 19 nA a              error
       division, near -1.2 LSB of DNL
-W3    Every dummy holds VDD on its gate   serious   Open. Drop the coarse and sink-gate   hold (pr_drift_na, drift_na)    hold at tt: PR 5.9 nA,
-      through the hold and tunnels into             dummies, whose injection the fine                                     MR 249 nA, MR 80 nA at
-      the held gate, 149 pA for a 2u                step absorbs, and cancel the fine                                     slow and 1385 nA at
-      dummy at fast, 40 to 60 % of PR's             injection with a small capacitor                                      fast (hold); the fix
-      drift                                         from the complementary drive                                          not tried yet; open
-W4    MR is one pair, 28u/1u with 30 to   serious   Open. MR's residue pair at divider    subtraction, comparator with    subtraction: -205 nA
-      43 uS, about 48 nA of error at the            density comes with MR's two pairs     MR attached                     at tt, +496 nA at
-      comparator and about 126 nA a                 (mr_residue_pair in the pending                                       slow, -1022 nA at fast
+W3    Every dummy holds VDD on its gate   serious   Open. Drop the coarse and sink-gate   hold (pr_drift_na, drift_na)    hold: PR 10.1, 3.4 and
+      through the hold and tunnels into             dummies, whose injection the fine                                     76.0 nA, MR 33.1,
+      the held gate, 149 pA for a 2u                step absorbs, and cancel the fine                                     -22.8 and 820.4 nA at
+      dummy at fast, 40 to 60 % of PR's             injection with a small capacitor                                      tt, slow and fast
+      drift                                         from the complementary drive                                          (sign-off); the fix
+                                                                                                                          not tried yet; open
+W4    MR is one pair, 28u/1u with 30 to   serious   Open. MR's residue pair at divider    subtraction, comparator with    subtraction: -1219 nA
+      43 uS, about 48 nA of error at the            density comes with MR's two pairs     MR attached                     at tt, -911 nA at
+      comparator and about 126 nA a                 (mr_residue_pair in the pending                                       slow, -1783 nA at fast
       subtraction in late bits                      list)                                                                 (sign-off); open
 W5    3 pF fine capacitors leave 1.8 to   serious   Open. A longer fine half or a 1.5 pF  loops (fine unity gain),        not run
       3.2 % of the fine step unsettled              fine capacitor, with W2 shrinking     divider

@@ -60,53 +60,52 @@ project's own rows.
 
 | Row | Limit | tt | slow | fast | State | Run |
 |-----|-------|----|------|------|-------|-----|
-| conversion_27u3, first conversion of 27.3 uA | within 1 LSB | -13.72 LSB (161) | +80.28 LSB (255) | -22.72 LSB (152) | missed | sign-off |
-| supply_current | at most 480 uA | 418 uA | | | met | sign-off |
-| transfer_typical, worst of six inputs | at most 1 LSB | timed out | | | listed | sign-off timed out at 60 minutes |
+| conversion_27u3, first conversion of 27.3 uA | within 1 LSB | -14.72 LSB (160) | +80.28 LSB (255) | -25.72 LSB (149) | missed | sign-off |
+| supply_current | at most 480 uA | 427 uA | | | met | sign-off |
+| transfer_typical, worst of six inputs | at most 1 LSB | 22.72 LSB | | | missed | sign-off |
 | zero_scale, 0 uA | within 1 LSB | 0 | 0 | +4 | missed at fast | sign-off |
-| full_scale, 39.8 uA | within 1 LSB | -22.72 | -0.72 | -38.72 | missed | sign-off |
-| supply_step, 100 mV at cycle 40 | within 1 LSB | 3 LSB | -81 LSB | | missed | sign-off |
-| divider_20u, 10 samples | within 0.2 % | +0.02 to +0.19 % | +0.19 to +0.33 % | -0.37 to -0.15 % | met at tt | sign-off |
-| divider_40u, 10 samples | within 0.2 % | -0.33 to -0.16 % | -0.15 to +0.18 % | -0.37 to -0.14 % | met at slow | sign-off |
-| sampling_loop_stability, VDDA regulator included | at least 60 deg | timed out | timed out | 69.1 deg (VDDA), cells 88 to 117 deg | met at fast | loops (fast); sign-off timed out at 30 minutes |
-| comparator_delay, 40 nA | at most 50 ns | 7.6 ns | 9.6 ns | 9.5 ns | met | comparator |
-| comparator_offset, mean and 3 sigma | within 60 nA | -15.0 to +9.1 nA (20 samples) | -14.5 to +9.5 nA (19 samples) | -1.5 nA (nominal) | met at tt and slow | comparator |
+| full_scale, 39.8 uA | within 1 LSB | -22.72 | -2.72 | -29.72 | missed | sign-off |
+| supply_step, 100 mV at cycle 40 | within 1 LSB | +4 LSB | -81 LSB | | missed | sign-off |
+| divider_20u, 10 samples | within 0.2 % | -0.031 to +0.205 % | +0.137 to +0.336 % | -0.483 to -0.181 % | missed | sign-off |
+| divider_40u, 10 samples | within 0.2 % | -0.294 to -0.084 % | -0.019 to +0.196 % | -0.468 to -0.146 % | met at slow | sign-off |
+| sampling_loop_stability, VDDA regulator included | at least 60 deg | 75.0 deg (VDDA) | 72.4 deg (MR coarse), VDDA 81.5 deg | 74.4 deg (VDDA) | met | sign-off |
+| comparator_delay, 40 nA | at most 50 ns | 7.63 ns | 9.64 ns | 9.52 ns | met | sign-off |
+| comparator_offset, mean and 3 sigma of 20 samples | within 60 nA | -15.0 to +9.1 nA | -14.2 to +9.1 nA | -19.2 to +11.0 nA | met | sign-off |
 | sequencer_bench, sequencer_codes, sequencer_reset | 0 failures, 256 codes, 0 unknown | 0, 256, 0 | | | met | sign-off |
-| hold_droop (project row) | within 2 nA | 249 nA | 80 nA | 1385 nA | missed | hold |
-| pr_hold_drift (project row), 0.8 us | within 1 nA | 5.9 nA | | | missed | hold |
-| subtraction_error (project row) | within 3 nA | -205 nA | +496 nA | -1022 nA | missed | subtraction |
-| step_in_decision (project row), 20.25 uA | within 1 LSB | 64 LSB | | | missed | step_decision |
-| conversion_slow_hot (project row), ss, 1.08 V, 105 C | within 1 LSB | | not right yet | | missed | sign-off |
-| divider_40u_slow_hot (project row), ss, 1.08 V, 105 C | within 0.2 % | | +0.02 % | | met | divider |
-| noise_at_decision (project row), estimate from .noise | at most 0.03 LSB rms | 1.37 LSB rms | 1.24 LSB rms | 1.42 LSB rms | missed | noise, before the rail |
+| hold_droop (project row) | within 2 nA | 33.1 nA | -22.8 nA | 820.4 nA | missed | sign-off |
+| pr_hold_drift (project row), 0.8 us | within 1 nA | 10.1 nA | 3.4 nA | 76.0 nA | missed | sign-off |
+| subtraction_error (project row) | within 3 nA | -1219 nA | -911 nA | -1783 nA | missed | sign-off |
+| step_in_decision (project row), 20.25 uA | within 1 LSB | 0 LSB | -76 LSB | | missed at slow | sign-off |
+| conversion_slow_hot (project row), ss, 1.08 V, 105 C | within 1 LSB | | +33.28 LSB (208) | | missed | sign-off |
+| divider_40u_slow_hot (project row), ss, 1.08 V, 105 C | within 0.2 % | | +0.196 % | | met | sign-off |
+| noise_at_decision (project row), estimate from .noise | at most 0.03 LSB rms | 1.98 LSB rms | 1.93 LSB rms | 1.91 LSB rms | missed | sign-off |
 
-The rail itself gives VDDA 0.788 V at tt, 0.924 V at slow and 0.625 V at
-fast at the end of a conversion, and a 100 mV step of VDD moves it by
--0.3 mV at tt and +1.3 mV at slow (sign-off). The first conversion after
-reset still starts from empty hold capacitors, which pull VDDA by 242 mV
-and VREFP by 407 mV in bit 1 at tt, and MR is still one pair, so the
-whole-converter rows that were met before the move onto the rail
-(zero_scale at fast, full_scale) are missed now and listed.
+The rail gives VDDA 0.789 V at tt, 0.924 V at slow and 0.629 V at fast
+at the end of a conversion, and a 100 mV step of VDD moves it by -0.6 mV
+at tt and +0.6 mV at slow, with a peak of 4.8 and 5.3 mV (sign-off). The
+regulator has a fast path from VDDA to its pass-device driver, which
+leaves -0.58, -0.90 and -0.38 mV of a 40 uA load step 40 ns on at tt,
+slow and fast (rail bench), where the compensation alone left -2.65 mV
+at tt. The first conversion after reset still starts from empty hold
+capacitors, which pull VDDA by 264 mV and VREFP by 383 mV in bit 1 at
+tt, and MR is still one pair, so the whole-converter rows are missed and
+listed.
 
-The sign-off run was made on the commit before the comparator bench
-took the composite units, so its comparator rows and its planted fault
-failed. Those figures come from the comparator bench on the final
-netlists (fast offset samples not run). In that run the loops bench ran
-past its 30-minute limit at every corner and transfer past 60 minutes;
-the loops bench now has 60 minutes, and at fast alone it took 21. At
-fast the loops bench had also flagged N2 and N3's fine loop as positive
-feedback, because its phase at 1 kHz was -93 degrees below a dominant
-pole under 1 kHz. The bench now calls only a phase beyond 135 degrees
-positive feedback, and the loops bench run at fast after that change
-gives the figures in the table. The loops at tt and slow were not run
-after it.
+The divider meets neither division at tt with its ten samples: the
+40 uA division errs by -0.29 to -0.08 % and the 20 uA division reaches
++0.205 % in one sample. The transfer-error split puts the rest on the
+cells' own coarse-half excursions in bit 1 and on mismatch. A sizing
+that met both rows at tt moved the corners off, and was not kept.
 
-The rows of the real-number model (dnl, inl, model_agreement) and of
-the sequencer's OpenROAD flow are not built yet. The planted fault
-(auto-zero drives of the comparator swapped) is caught by
-comparator_delay. The causes of the misses and the attempts made so far
-are kept in the design notes.
-
+The loops bench now takes four minutes. Its operating point had come
+from ngspice's transient fallback, with the rails far from regulation,
+and it now fails unless every core's VDDA is regulated. The hold bench
+starts from zero, because its operating point no longer converged at
+slow with the regulator's fast path. The rows of the real-number model
+(dnl, inl, model_agreement) and of the sequencer's OpenROAD flow are not
+built yet. The planted fault (auto-zero drives of the comparator
+swapped) is caught by comparator_delay. The causes of the misses and
+the attempts made so far are kept in the design notes.
 
 ## 3 Use
 
