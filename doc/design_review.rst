@@ -13,8 +13,8 @@ to V9), and a fifth round reviewed the design on the rail (W1 to W6).
 Each finding is kept below with the fix that the design carries and the
 bench that shows it. The last column gives what the run it names
 measured on the schematic netlists. In the fourth and fifth rounds,
-sign-off means the sign-off run of the commit that gave the regulator
-its fast path. Rows of the first three rounds that later changes did not
+sign-off means the sign-off run of the commit that started the hold
+bench from zero, the one after the regulator got its fast path. Rows of the first three rounds that later changes did not
 touch keep the figures of the run they name. An item that is still
 missed stands in signoff/pending.
 
@@ -135,7 +135,7 @@ The second round of the architecture's review replaced the held VREFP
 with the regulated cell rail VDDA. Its findings are kept below with the
 design as built on the rail. The last column gives what the runs named
 in it measured on the schematic netlists, where sign-off means the
-sign-off run of the commit that gave the regulator its fast path.
+sign-off run of the commit that started the hold bench from zero.
 
 ====  ==================================  ========  ====================================  ==============================  ======================
 Ref   Failing case                        Severity  Fix                                   Bench or run                    Ran
