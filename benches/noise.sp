@@ -42,8 +42,8 @@ set devices = ( xn23f.xdivider.xn3.xmf xp4f.xdivider.xp4.xmf xn1f.xdivider.xn1.x
 op
 
 * An operating point from ngspice's transient fallback leaves the rails
-* far from regulation, so every core's VDDA must sit within 20 mV of the
-* regulator core's and above 0.5 V.
+* far from regulation, so the VDDA of every core that the estimate reads
+* must sit within 20 mV of the regulator core's and above 0.5 V.
 let reference = v(xreg.vdda)
 let misplaced = 0
 foreach rail $rails

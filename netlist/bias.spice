@@ -72,14 +72,14 @@ XMsy  VDD  su   ya   VSS  sg13_lv_nmos w=1u  l=1u   ng=1   $ as msu
 * VDDA and ya are the slow nodes. The capacitor integrates at ya for the
 * DC accuracy, and VDDA's error after a load step decays with Rz Cc, so
 * Cc is small and the fast path at M3's source returns the phase.
-XRz   ya   yz   VSS  rppd w=1u l=120u                        $ 31 kOhm
-XCc   yz   VSS  cap_cmim w=18u l=18u                         $ 0.5 pF, a load step's tail gone within 50 ns
+XRz   ya   yz   VSS  rppd w=1u l=120u                        $ 31 kOhm, sets the mid-band gain at ya
+XCc   yz   VSS  cap_cmim w=18u l=18u                         $ 0.5 pF, Rz Cc of 16 ns for a short tail
 
 * Pass device
 * The pass device mirrors a diode at gp, so its gate is driven from a low
 * impedance and the gate pole sits near 200 MHz.
 XM3   gp   ya   s3   VSS  sg13_lv_nmos w=4u  l=0.5u ng=1   $ 12 to 30 uA, small gate on ya
-XR3   s3   VSS  VSS  rppd w=1u l=4u                          $ 1 kOhm degeneration
+XR3   s3   VSS  VSS  rppd w=1u l=4u                          $ 1 kOhm, lets Cf move M3's source
 XM4   gp   gp   VDD  VDD  sg13_lv_pmos w=24u l=0.13u ng=4  $ a 16th of the pass device
 * The loops bench sets loop_open=1, which shrinks the pass device to one
 * narrow finger, so that a copy outside the block closes the regulator's

@@ -97,7 +97,8 @@ The divider meets neither division at tt with its ten samples: the
 cells' own coarse-half excursions in bit 1 and on mismatch. A sizing
 that met both rows at tt moved the corners off, and was not kept.
 
-The loops bench now takes four minutes. Its operating point had come
+The loops bench now takes four minutes for its three corners at once
+(`signoff sim signoff/firm_halver.toml loops`). Its operating point had come
 from ngspice's transient fallback, with the rails far from regulation,
 and it now fails unless every core's VDDA is regulated. The hold bench
 starts from zero, because its operating point no longer converged at
