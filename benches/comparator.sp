@@ -23,7 +23,17 @@ comparator testbench: delay, offset and bus level with MR and PR attached
 * held currents: PR holds the half, MR exceeds it by di
 .param ipr    = 20u
 .param di     = 0
-.param gout   = 1u
+
+* Output conductances, the largest over each cell's holding range and the
+* three corners, from DC runs of the cells with their gates held where a
+* diode connection leaves them: the photodiode pair 35 to 51 uS at 50 uA
+* plus 0 to 40 uA, the residue pair 6.9 to 10.7 uS at 20 uA plus 0 to
+* 20 uA, PR 9.8 to 16.7 uS holding up to 20 uA.
+.param gpd    = 51u
+.param gres   = 11u
+.param gref   = 17u
+.param gmr    = {gpd}
+.param gpr    = {gref}
 
 * supply step: 100 mV toward mid-range, 10 ns edge, starting as az opens
 .param step   = 0
@@ -48,12 +58,16 @@ XMjs   psg  psg  vdd vdd sg13_lv_pmos w=48u l=1u ng=8
 Evdda  vdda_s 0  vol = 'v(nrep) + v(vdd) - v(psg)'
 Rvdda  vdda_s vdda 10
 
-* bias units at J, as in the bias block, composites on one gate
-Ijp    vrefp 0   20u
-XMjp   vrefp vrefp vdda vdda sg13_lv_pmos w=48u l=1u ng=8
+* VBN and the VREFP line as in the bias block: a fine unit as a diode on a
+* VBN unit, so that VREFP carries the J of a sink at VREFP, as the cells'
+* fine units do, and not an ideal 20 uA.
 Ijn    vdd  vbn  20u
 XMjn   vbn  vbn  mjn 0   sg13_lv_nmos w=16u l=1u ng=4
 XMjns  mjn  vbn  0   0   sg13_lv_nmos w=4u  l=1u ng=1
+XMjp   vrefp vrefp vdda vdda sg13_lv_pmos w=48u l=1u ng=8
+XMrn   vrefp vbn mrn 0   sg13_lv_nmos w=16u l=1u ng=4
+XMrns  mrn  vbn  0   0   sg13_lv_nmos w=4u  l=1u ng=1
+XCr    vrefp vdda cap_cmim w=40u l=40u
 
 * ---------------------------------------------------------------------------
 * Switch drives
@@ -79,13 +93,16 @@ Rcln   clns  cl_n  1k
 * Bus and held cells
 * ---------------------------------------------------------------------------
 
-* Each held cell delivers its current plus gout times the bus offset from
-* VE. They join the bus as bit-cycle 5 starts; before bit-cycle 4 the bus
-* is left at ground, as after a decision that pulled it down.
+* Each held cell delivers its current plus its output conductance times
+* the bus offset from VE. They join the bus as bit-cycle 5 starts; before
+* bit-cycle 4 the bus is left at ground, as after a decision that pulled
+* it down. PR draws its current from the cell rail while it is parked as
+* well, so that the join does not step the rail's load.
 Vjoin  join 0    PWL(0 0 {tjoin} 0 {tjoin + tedge} 1)
 Vpre   pre  0    PWL(0 1 {t4 - 10n} 1 {t4 - 10n + tedge} 0)
-Bmr    cb   0    I = v(join) * (ipr + di + gout * (v(cb) - v(vrefp)))
-Bpr    vdda cb   I = v(join) * (ipr + gout * (v(vrefp) - v(cb)))
+Bmr    cb   0    I = v(join) * (ipr + di + gmr * (v(cb) - v(vrefp)))
+Bpr    vdda cb   I = v(join) * (ipr + gpr * (v(vrefp) - v(cb)))
+Bpk    vdda 0    I = (1 - v(join)) * ipr
 Bpre   cb   0    I = v(pre) * v(cb) / 1k
 Cbus   cb   0    1p
 
@@ -100,73 +117,78 @@ Cout   cmpo 0    10f
 * Measurements
 * ---------------------------------------------------------------------------
 
+
 .csparam vddn   = {vdd}
 .csparam tstart = {t4}
 .csparam tdec   = {t5}
 .csparam tjoin  = {tjoin}
 .csparam tlatch = {tlatch}
+.csparam gpdn   = {gpd}
+.csparam gresn  = {gres}
+.csparam grefn  = {gref}
 
 .control
 save v(cmpo) v(cb) v(vrefp) v(vdd) i(vidd) i(vidda)
 let vh     = vddn / 2
 let fail   = 999
-let delay  = vector(2)
+let delay  = vector(4)
 let k      = 0
-let worst  = 0
 let iddavg = 0
+let gmrs   = vector(2)
+let gmrs[0] = gpdn
+let gmrs[1] = gresn
 
 * ---------------------------------------------------------------------------
-* Delay at plus and minus 40 nA
+* Delay at plus and minus 40 nA, each MR pair
 * ---------------------------------------------------------------------------
 
 * The delay runs to the last sample on the wrong side of mid-supply after
 * the join. An output already on the right side counts as 0 ns, a wrong
-* decision as a failure.
-foreach d 40e-9 -40e-9
-  alterparam di = $d
-  reset
-  tran 50p 252n 0 0.2n
-  let vl  = -1
-  let bus = 1e3
-  let ve  = 0
-  let idd4 = 0
-  let idd5 = 0
-  meas tran vl  find v(cmpo) at=$&tlatch
-  meas tran bus find v(cb) at=$&tlatch
-  meas tran ve  find v(vrefp) at=$&tlatch
-  meas tran idd4 avg i(vidd) from=$&tstart to=$&tdec
-  meas tran idd5 avg i(vidd) from=$&tdec to=$&tlatch
-  let idda4 = 0
-  let idda5 = 0
-  meas tran idda4 avg i(vidda) from=$&tstart to=$&tdec
-  meas tran idda5 avg i(vidda) from=$&tdec to=$&tlatch
-  let idd4 = idd4 + idda4
-  let idd5 = idd5 + idda5
-  let wrong = ((v(cmpo) - vh) * $d lt 0) * (time gt tjoin) * (time lt tlatch)
-  let tlast = vecmax(time * wrong)
-  let res = fail
-  if vl > -0.5
-    if ($d * (vl - vh)) > 0
-      let res = 0
-      if tlast > 0
-        let res = (tlast - tjoin) * 1e9
+* decision as a failure. The photodiode pair's conductance holds the bus
+* closest to VE, so it leaves the smallest signal.
+let p = 0
+while p < 2
+  let gm = gmrs[p]
+  set gm_v = "$&gm"
+  alterparam gmr = $gm_v
+  alterparam gpr = $&grefn
+  foreach d 40e-9 -40e-9
+    alterparam di = $d
+    reset
+    tran 50p 252n 0 0.2n
+    let vl   = -1
+    let idd4 = 0
+    let idd5 = 0
+    meas tran vl  find v(cmpo) at=$&tlatch
+    meas tran idd4 avg i(vidd) from=$&tstart to=$&tdec
+    meas tran idd5 avg i(vidd) from=$&tdec to=$&tlatch
+    let idda4 = 0
+    let idda5 = 0
+    meas tran idda4 avg i(vidda) from=$&tstart to=$&tdec
+    meas tran idda5 avg i(vidda) from=$&tdec to=$&tlatch
+    let idd4 = idd4 + idda4
+    let idd5 = idd5 + idda5
+    let wrong = ((v(cmpo) - vh) * $d lt 0) * (time gt tjoin) * (time lt tlatch)
+    let tlast = vecmax(time * wrong)
+    let res = fail
+    if vl > -0.5
+      if ($d * (vl - vh)) > 0
+        let res = 0
+        if tlast > 0
+          let res = (tlast - tjoin) * 1e9
+        end
       end
     end
+    set res_v = "$&res"
+    let idd = (idd4 + 8 * idd5) / 9
+    set idd_v = "$&idd"
+    setplot const
+    let delay[k] = $res_v
+    let iddavg   = 1e6 * $idd_v
+    let k        = k + 1
+    destroy all
   end
-  let busve = (bus - ve) * 1e3
-  if abs(busve) > abs(worst)
-    let worst = busve
-  end
-  set res_v   = "$&res"
-  set worst_v = "$&worst"
-  let idd = (idd4 + 8 * idd5) / 9
-  set idd_v   = "$&idd"
-  setplot const
-  let delay[k] = $res_v
-  let worst    = $worst_v
-  let iddavg   = 1e6 * $idd_v
-  let k        = k + 1
-  destroy all
+  let p = p + 1
 end
 
 * ---------------------------------------------------------------------------
@@ -176,30 +198,34 @@ end
 * Each trial runs the whole auto-zero, clamp and decision sequence and
 * reads CMPO at the latching edge. The ends are tried first, so a trip
 * outside the range, or a non-monotonic decision there, prints a failure.
-let trip = vector(3)
-let tripok = vector(3)
+* The searches run with each MR pair and PR, then with ideal cells
+* without and with the supply step.
+let trip = vector(4)
+let tripok = vector(4)
 let j = 0
-foreach mode normal ideal stepped
+foreach mode photodiode residue ideal stepped
+  alterparam gpr = $&grefn
+  alterparam step = 0
+  let lo = -256e-9
+  let hi = 256e-9
+  let n  = 9
   if j = 0
-    alterparam gout = 1u
-    alterparam step = 0
-    let lo = -256e-9
-    let hi = 256e-9
-    let n  = 9
+    alterparam gmr = $&gpdn
   end
   if j = 1
-    alterparam gout = 0
-    alterparam step = 0
-    let lo = trip[0] - 64e-9
-    let hi = trip[0] + 64e-9
-    let n  = 7
+    alterparam gmr = $&gresn
   end
   if j = 2
-    alterparam gout = 0
+    alterparam gmr = 0
+    alterparam gpr = 0
+    let lo = -64e-9
+    let hi = 64e-9
+    let n  = 7
+  end
+  if j = 3
+    alterparam gmr = 0
+    alterparam gpr = 0
     alterparam step = 1
-    let lo = -256e-9
-    let hi = 256e-9
-    let n  = 9
   end
   let tripok[j] = 1
   let m = -1
@@ -260,52 +286,85 @@ foreach mode normal ideal stepped
 end
 
 * ---------------------------------------------------------------------------
-* Bus against VE at the trip
+* Bus against VE at the trip, each MR pair
 * ---------------------------------------------------------------------------
 
-alterparam gout = 1u
+* At its trip current the bus holds still after the release, so its level
+* at the latching edge is the level at which the decision was taken.
+let busve = vector(2)
+alterparam gpr = $&grefn
 alterparam step = 0
-let t0 = trip[0]
-set x_v = "$&t0"
-alterparam di = $x_v
-reset
-tran 50p 252n
-let bus = 1e3
-let ve  = 0
-meas tran bus find v(cb) at=$&tlatch
-meas tran ve  find v(vrefp) at=$&tlatch
-let busve = (bus - ve) * 1e3
-set busve_v = "$&busve"
-setplot const
-destroy all
-if abs($busve_v) > abs(worst)
-  let worst = $busve_v
+let p = 0
+while p < 2
+  let gm = gmrs[p]
+  set gm_v = "$&gm"
+  alterparam gmr = $gm_v
+  let t0 = trip[p]
+  set x_v = "$&t0"
+  alterparam di = $x_v
+  reset
+  tran 50p 252n
+  let bus = 1e3
+  let ve  = 0
+  meas tran bus find v(cb) at=$&tlatch
+  meas tran ve  find v(vrefp) at=$&tlatch
+  let bv = (bus - ve) * 1e3
+  set bv_v = "$&bv"
+  setplot const
+  destroy all
+  let busve[p] = $bv_v
+  if tripok[p] = 0
+    let busve[p] = fail
+  end
+  let p = p + 1
 end
 
 * ---------------------------------------------------------------------------
 * Figures
 * ---------------------------------------------------------------------------
 
+let dworst = vecmax(delay)
 let dpos   = delay[0]
 let dneg   = delay[1]
-let dworst = dpos
-if dneg > dpos
-  let dworst = dneg
+if delay[2] > dpos
+  let dpos = delay[2]
 end
-let offset = fail
+if delay[3] > dneg
+  let dneg = delay[3]
+end
+let offpd  = fail
+let offres = fail
 if tripok[0] = 1
-  let offset = trip[0] * 1e9
+  let offpd = trip[0] * 1e9
+end
+if tripok[1] = 1
+  let offres = trip[1] * 1e9
+end
+let offset = offpd
+if abs(offres) > abs(offpd)
+  let offset = offres
+end
+let buspd  = busve[0]
+let busres = busve[1]
+let busworst = buspd
+if abs(busres) > abs(buspd)
+  let busworst = busres
 end
 let shift = fail
-if tripok[1] * tripok[2] = 1
-  let shift = (trip[2] - trip[1]) * 1e9
+if tripok[2] * tripok[3] = 1
+  let shift = (trip[3] - trip[2]) * 1e9
 end
-echo "trip currents (normal, ideal cells, ideal cells with step):" $&trip "ok" $&tripok
+echo "trip currents (photodiode pair, residue pair, ideal cells, ideal cells with step):" $&trip "ok" $&tripok
+echo "delays (photodiode +, -, residue +, -):" $&delay
 echo "delay_ns = $&dworst"
 echo "delay_pos_ns = $&dpos"
 echo "delay_neg_ns = $&dneg"
 echo "offset_na = $&offset"
-echo "bus_ve_mv = $&worst"
+echo "offset_photodiode_na = $&offpd"
+echo "offset_residue_na = $&offres"
+echo "bus_ve_mv = $&busworst"
+echo "bus_ve_photodiode_mv = $&buspd"
+echo "bus_ve_residue_mv = $&busres"
 echo "step_shift_na = $&shift"
 echo "idd_ua = $&iddavg"
 .endc

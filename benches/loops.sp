@@ -37,7 +37,7 @@ set copies = (
 + 8 1 xprc.xdivider.xpr.xss xspr_c 9 1 xprf.xdivider.xpr.xsf xbpr_f.xsg
 + 10 3 xmrc.xinput.xsci xbmr_c.xsg 11 3 xmrf.xinput.xsfi xbmr_f.xsg
 + 12 3 xmrdc.xinput.xsci xbmr_dark_c.xsg 13 3 xmrdf.xinput.xsfi xbmr_dark_f.xsg
-+ 14 4 xmrbc.xinput.xscc xbmr_cb_c.xsg 15 4 xmrbf.xinput.xsfc xbmr_cb_f.xsg
++ 14 4 xmrbc.xinput.xres.xscc xbmr_cb_c.xsg 15 4 xmrbf.xinput.xres.xsfc xbmr_cb_f.xsg
 + 16 5 xn23c.xbias.xm5 xbvdda.xmp )
 
 * saved vectors

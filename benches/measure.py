@@ -16,6 +16,10 @@ LSB_PER_AMP = 256 / 40e-6
 RECLOSE_WINDOW = 5e-9
 STEP_BEFORE = 20e-9
 STEP_AFTER = 200e-9
+HALF_REFERENCE = 20e-6
+BITS = 8
+# parked currents are read this long before the edge that ends their cycle
+READ_AHEAD = 2e-9
 
 # phase-gated drives and the enables whose end closes their transfer
 GATED_DRIVES = {
@@ -25,9 +29,10 @@ GATED_DRIVES = {
     "p4_cd": ["s_p4"],
     "p4_cc": ["s_p4"],
     "pr_c":  ["s_pr"],
-    "mr_c":  ["s_mr", "s_mri_c"],
+    "mr_c":  ["s_mri_c"],
     "mr_ci": ["s_mri_c"],
-    "mr_cc": ["s_mr"],
+    "ms_c":  ["s_ms"],
+    "ms_cc": ["s_ms"],
     "az":    ["az_e"],
 }
 
@@ -256,6 +261,80 @@ def step_change(table, node, moment):
     return change, peak
 
 
+def bit_cycle(bit, step):
+    """Cycle of a bit-cycle of bit 1 to 8, and of the rounding division as bit 9."""
+    return 2 + 9 * (bit - 1) + step
+
+
+def decisions(table, start, vdd):
+    """CMPO just before the edge that ends each bit-cycle 5, bits 1 to 9."""
+    time = column(table, "time")
+    cmpo = column(table, "cmpo")
+    return [int(sample(time, cmpo, start + (bit_cycle(bit, 5) + 1) * PERIOD - 1e-9) > vdd / 2)
+            for bit in range(1, BITS + 2)]
+
+
+def parked_current(table, magnitude, high, low):
+    """Current through a park switch from node high to node low.
+
+    The kit's model gives channel currents unsigned, so the direction comes from the
+    voltage across the switch."""
+    levels = zip(column(table, magnitude), column(table, high), column(table, low))
+    return [value if above >= below else -value for value, above, below in levels]
+
+
+def residue_errors(table, start, vdd, current):
+    """MR's residue and PR's half as parked on the park line, against their ideal values.
+
+    The residue before the decision of bit k is read at the end of bit-cycle 4, from the
+    photodiode pair until the first bit decided 1 and from the residue pair after it. The
+    half of bit k is read at the end of bit-cycle 6, and that of the rounding division in
+    the cycle after the conversion. MR's columns are positive when it sinks, PR's when it
+    sources. The ideal residue subtracts the halves of the bits that were decided 1."""
+    time = column(table, "time")
+    photodiode = parked_current(table, "mr_photodiode_ids", "ve", "mr")
+    residue_pair = parked_current(table, "mr_residue_ids", "ve", "ms")
+    parked_half = parked_current(table, "pr_parked_ids", "pr", "ve")
+    decided = decisions(table, start, vdd)
+    residue_na, half_na = [], []
+    ideal = current
+    selected = photodiode
+    for bit in range(1, BITS + 2):
+        at = start + (bit_cycle(bit, 4) + 1) * PERIOD - READ_AHEAD
+        residue_na.append((sample(time, selected, at) - ideal) * 1e9)
+        half_cycle = bit_cycle(bit, 6) if bit <= BITS else 80
+        at = start + (half_cycle + 1) * PERIOD - READ_AHEAD
+        half_na.append((sample(time, parked_half, at) - 2 * HALF_REFERENCE / 2 ** bit) * 1e9)
+        if bit <= BITS and decided[bit - 1]:
+            ideal -= 2 * HALF_REFERENCE / 2 ** bit
+            selected = residue_pair
+    return residue_na, half_na, decided
+
+
+def largest_excursion(table, node, start, end):
+    """Largest signed departure of a node within start to end from its level at start."""
+    time = column(table, "time")
+    values = column(table, node)
+    reference = sample(time, values, start)
+    worst = 0.0
+    first = bisect.bisect_right(time, start)
+    last = bisect.bisect_left(time, end)
+    for value in values[first:last] + [sample(time, values, end)]:
+        if abs(value - reference) > abs(worst):
+            worst = value - reference
+    return worst
+
+
+def first_residue_sample(table, start, vdd):
+    """Start of the cycle in which MR's residue pair first samples, or None."""
+    time = column(table, "time")
+    rises = [moment for moment in crossings(time, column(table, "s_ms"), vdd / 2, +1)
+             if start < moment < start + 80 * PERIOD]
+    if not rises:
+        return None
+    return start + math.floor((rises[0] - start) / PERIOD) * PERIOD
+
+
 # ---------------------------------------------------------------------------
 # Benches
 # ---------------------------------------------------------------------------
@@ -278,6 +357,17 @@ def figures(bench, table, vdd, inputs):
         result["vdda_bit1_mv"] = peak_to_peak(table, "vdda", *bit1) * 1e3
         result["vrefp_bit1_mv"] = peak_to_peak(table, "vrefp", *bit1) * 1e3
         result["vdda_end_v"] = sample(column(table, "time"), column(table, "vdda"), start + 80 * PERIOD - 1e-9)
+        result["vrefp_cycle0_mv"] = largest_excursion(table, "vrefp", start, start + PERIOD) * 1e3
+        first = first_residue_sample(table, start, vdd)
+        if first is not None:
+            result["vrefp_residue_sample_mv"] = largest_excursion(table, "vrefp", first, first + PERIOD) * 1e3
+        residue_na, half_na, decided = residue_errors(table, start, vdd, inputs[0])
+        for bit, error in enumerate(residue_na):
+            result[f"residue_error_bit{bit}_na"] = error
+        for bit, error in enumerate(half_na, start=1):
+            result[f"half_error_bit{bit}_na"] = error
+        result["code_truncated"] = sum(value << (BITS - 1 - index) for index, value in enumerate(decided[:BITS]))
+        result["rounding_bit"] = decided[BITS]
 
     elif bench == "transfer":
         for current, (_, code), error in zip(inputs, found, errors):
@@ -289,11 +379,17 @@ def figures(bench, table, vdd, inputs):
 
     elif bench == "range_ends":
         result["zero_code"] = found[0][1]
+        result["idd_zero_ua"] = supply_current(table, found[0][0], vdd) * 1e6
         result["zero_error_lsb"] = errors[0]
         result["full_code"] = found[1][1]
         result["full_error_lsb"] = errors[1]
         result["valid_gap_cycles"] = (found[1][0] - found[0][0]) / PERIOD
         result["in_ve_mv"] = cycle_0_levels(table, [strobe for strobe, _ in found], vdd, "in_pin") * 1e3
+
+    elif bench == "overrange":
+        result["overrange_code"] = found[0][1]
+        result["next_code"] = found[1][1]
+        result["next_error_lsb"] = errors[1]
 
     elif bench in ("supply_step", "step_decision"):
         result["code_plain"] = found[0][1]
@@ -313,7 +409,8 @@ def figures(bench, table, vdd, inputs):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of a converter bench")
-    parser.add_argument("bench", choices=["conversion", "transfer", "range_ends", "supply_step", "step_decision"])
+    parser.add_argument("bench", choices=["conversion", "transfer", "range_ends", "overrange", "supply_step",
+                                          "step_decision"])
     parser.add_argument("--table", help="wrdata table (default: $SIGNOFF_DIR/waves.txt)")
     parser.add_argument("--vdd", type=float, help="supply (default: $SIGNOFF_VDD)")
     parser.add_argument("--inputs", help="input currents in uA, comma-separated, in conversion order "

@@ -34,10 +34,10 @@ Vnoise_input  noise_input  0  dc 0 ac 1
 * fine loops, the gate they freeze and the memory device that delivers
 set loops = ( n23 p4 n1 pr mr mr_dark p4_cb mr_cb )
 set gates = ( xn23f.xdivider.xn3.gf xp4f.xdivider.p4_gf xn1f.xdivider.xn1.gf
-+ xprf.xdivider.pr_gf xmrf.xinput.gf xmrdf.xinput.gf xp4bf.xdivider.p4_gf xmrbf.xinput.gf )
++ xprf.xdivider.pr_gf xmrf.xinput.gf xmrdf.xinput.gf xp4bf.xdivider.p4_gf xmrbf.xinput.xres.gf )
 set rails = ( xn23f.vdda xp4f.vdda xn1f.vdda xprf.vdda xmrf.vdda xmrdf.vdda xp4bf.vdda xmrbf.vdda )
 set devices = ( xn23f.xdivider.xn3.xmf xp4f.xdivider.xp4.xmf xn1f.xdivider.xn1.xmf
-+ xprf.xdivider.xpr.xmf xmrf.xinput.xmf xmrdf.xinput.xmf xp4bf.xdivider.xp4.xmf xmrbf.xinput.xmf )
++ xprf.xdivider.xpr.xmf xmrf.xinput.xmf xmrdf.xinput.xmf xp4bf.xdivider.xp4.xmf xmrbf.xinput.xres.xmf )
 
 op
 

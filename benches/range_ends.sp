@@ -27,12 +27,12 @@ dref  iref_pin rsup  dbench
 * ---------------------------------------------------------------------------
 
 * photodiode: dark, then 39.8 uA from halfway through the first conversion
-iin   pdk   in_pin    pwl(0 0 4900n 0 4910n 39.8u)
+iin   pdk   in_pin    pwl(0 0 5600n 0 5610n 39.8u)
 cpd   in_pin 0  2p
 dpd   in_pin pdk  dbench
 vpdk  pdk   0  1.2
 
-vstart start_src 0  pwl(0 0 850n 0 850.2n {vdd} 12900n {vdd} 12900.2n 0)
+vstart start_src 0  pwl(0 0 850n 0 850.2n {vdd} 13600n {vdd} 13600.2n 0)
 rstart start_src start  50
 vclk   clk_src   0  pulse(0 {vdd} 100n 200p 200p 49.8n 100n)
 rclk   clk_src   clk  50
@@ -48,16 +48,17 @@ xdut vdd 0 in_pin iref_pin clk rst_n start
 
 .model dbench d(is=1e-15 n=1)
 .option num_threads=1
-.save v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(xdut.ve) v(in_pin)
+.save v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(xdut.ve) v(in_pin) i(vdd)
 
 .control
 * Start from zero with reset held, because hold capacitors behind open
 * switches leave the operating point without a unique solution. VDDA needs
-* about 600 ns to settle when slow, so the first conversion starts at 900 ns.
-tran 1n 17.20u uic
+* about 600 ns to settle when slow, and the sequencer's warm-up
+* after reset puts the first conversion at 1500 ns.
+tran 1n 17.90u uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata waves.txt v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(xdut.ve) v(in_pin)
+wrdata waves.txt v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(xdut.ve) v(in_pin) i(vdd)
 .endc
 .end

@@ -45,9 +45,10 @@ Roff  low   on_n  100
 .subckt core VDD VSS current=0 regulator=0
 + irefd=0 irefb=1 trk=1
 + n1c=0 n1f=0 n23c=0 n23f=0 p4c=0 p4cd=0 p4fd=0 p4cc=0 p4fc=0 prc=0 prf=0
-+ mrc=0 mrci=0 mrfi=0 mrcc=0 mrfc=0
-+ n1d=0 n2d=0 n3d=0 p4d=0 prd=0 prcb=0 p4cb=0 mrcb=0 mrin=0
-+ n1k=1 n2k=1 n3k=1 p4k=1 prk=1 mrk=1 ink=1 dbk=1 az=0 cl=0
++ mrc=0 mrci=0 mrfi=0 msc=0 mscc=0 msfc=0
++ n1d=0 n2d=0 n3d=0 p4d=0 prd=0 prcb=0 p4cb=0 mrcb=0 mscb=0 mrin=0
++ n1k=1 n2k=1 n3k=1 p4k=1 prk=1 mrk=1 msk=1 ink=1 dbk=1 az=0 cl=0
++ mro=0 mrp=0 msp=0
 
 * reference and photodiode
 Vrsup  rsup   VSS   1.2
@@ -65,11 +66,17 @@ Xtrk   trk    trk_n    VDD VSS level closed={trk}
 Xmrc   mr_c   mr_c_n   VDD VSS level closed={mrc}
 Xmrci  mr_ci  mr_ci_n  VDD VSS level closed={mrci}
 Xmrfi  mr_fi  mr_fi_n  VDD VSS level closed={mrfi}
-Xmrcc  mr_cc  mr_cc_n  VDD VSS level closed={mrcc}
-Xmrfc  mr_fc  mr_fc_n  VDD VSS level closed={mrfc}
 Xmrin  mr_in  mr_in_n  VDD VSS level closed={mrin}
 Xmrcb  mr_cb  mr_cb_n  VDD VSS level closed={mrcb}
 Xmrk   mr_k   mr_k_n   VDD VSS level closed={mrk}
+Xmro   mr_o   mr_o_n   VDD VSS level closed={mro}
+Xmrp   mr_p   mr_p_n   VDD VSS level closed={mrp}
+Xmsc   ms_c   ms_c_n   VDD VSS level closed={msc}
+Xmscc  ms_cc  ms_cc_n  VDD VSS level closed={mscc}
+Xmsfc  ms_fc  ms_fc_n  VDD VSS level closed={msfc}
+Xmscb  ms_cb  ms_cb_n  VDD VSS level closed={mscb}
+Xmsk   ms_k   ms_k_n   VDD VSS level closed={msk}
+Xmsp   ms_p   ms_p_n   VDD VSS level closed={msp}
 Xink   in_k   in_k_n   VDD VSS level closed={ink}
 Xn1c   n1_c   n1_c_n   VDD VSS level closed={n1c}
 Xn1f   n1_f   n1_f_n   VDD VSS level closed={n1f}
@@ -102,9 +109,9 @@ Xcl    cl     cl_n     VDD VSS level closed={cl}
 Xbias IREF DB VDDA VREFP VBN VE iref_d iref_d_n iref_b iref_b_n trk trk_n VDD VSS bias
 + loop_open={regulator}
 
-Xinput IN CB VE VREFP mr_c mr_c_n mr_ci mr_ci_n mr_fi mr_fi_n
-+ mr_cc mr_cc_n mr_fc mr_fc_n mr_in mr_in_n mr_cb mr_cb_n
-+ mr_k mr_k_n in_k in_k_n VDDA VDD VSS input_memory
+Xinput IN CB VE VREFP mr_c mr_ci mr_fi mr_fi_n mr_in mr_in_n mr_cb mr_cb_n
++ mr_k mr_k_n mr_o mr_o_n mr_p ms_c ms_cc ms_cc_n ms_fc ms_fc_n ms_cb ms_cb_n ms_k ms_k_n ms_p
++ in_k in_k_n VDDA VDD VSS input_memory
 
 Xdivider DB CB VE VREFP VBN n1_c n1_c_n n1_f n1_f_n n23_c n23_c_n n23_f n23_f_n
 + p4_c p4_c_n p4_cd p4_cd_n p4_fd p4_fd_n p4_cc p4_cc_n p4_fc p4_fc_n
@@ -166,35 +173,50 @@ Xmrdf  vdd 0 core current=0 mrin=1 mrk=0 ink=0
 Xp4bc  vdd 0 core p4c=1 p4cb=1 mrcb=1 prcb=1 p4k=0 mrk=0 prk=0
 Xp4bf  vdd 0 core p4cb=1 mrcb=1 prcb=1 p4k=0 mrk=0 prk=0
 
-* MR samples P4 on CB (bit-cycle 8)
-Xmrbc  vdd 0 core mrc=1 mrcb=1 p4cb=1 mrk=0 p4k=0
-Xmrbf  vdd 0 core mrcb=1 p4cb=1 mrk=0 p4k=0
+* MR's residue pair samples P4 on CB (bit-cycle 8 of the first 1 bit); its
+* reference switch closes in the block in the coarse half
+Xmrbc  vdd 0 core msc=1 mscb=1 p4cb=1 msk=0 p4k=0
+Xmrbf  vdd 0 core mscb=1 p4cb=1 msk=0 p4k=0
 
 * The regulator under the load of bit-cycle 0, with N2 and N3 sampling
 * IREF through their own switches and VBN held
 Xreg   vdd 0 core regulator=1 irefd=1 irefb=0 trk=0 n23c=1 n2d=1 n3d=1 n2k=0 n3k=0 dbk=0
 
 * Seventeen regulators in one matrix leave Newton's first steps far from
-* the operating point, and with gmin stepping alone it failed on small
-* changes of the netlist. A start near the typical levels of the rail, the
-* regulator's inputs and its two gain nodes converges at every corner.
-.nodeset v(xn23c.vdda)=0.78 v(xn23c.xbias.vs)=0.35 v(xn23c.xbias.vm)=0.35 v(xn23c.xbias.ya)=0.4 v(xn23c.xbias.gp)=0.77
-.nodeset v(xn23f.vdda)=0.78 v(xn23f.xbias.vs)=0.35 v(xn23f.xbias.vm)=0.35 v(xn23f.xbias.ya)=0.4 v(xn23f.xbias.gp)=0.77
-.nodeset v(xp4c.vdda)=0.78 v(xp4c.xbias.vs)=0.35 v(xp4c.xbias.vm)=0.35 v(xp4c.xbias.ya)=0.4 v(xp4c.xbias.gp)=0.77
-.nodeset v(xp4f.vdda)=0.78 v(xp4f.xbias.vs)=0.35 v(xp4f.xbias.vm)=0.35 v(xp4f.xbias.ya)=0.4 v(xp4f.xbias.gp)=0.77
-.nodeset v(xn1c.vdda)=0.78 v(xn1c.xbias.vs)=0.35 v(xn1c.xbias.vm)=0.35 v(xn1c.xbias.ya)=0.4 v(xn1c.xbias.gp)=0.77
-.nodeset v(xn1f.vdda)=0.78 v(xn1f.xbias.vs)=0.35 v(xn1f.xbias.vm)=0.35 v(xn1f.xbias.ya)=0.4 v(xn1f.xbias.gp)=0.77
-.nodeset v(xprc.vdda)=0.78 v(xprc.xbias.vs)=0.35 v(xprc.xbias.vm)=0.35 v(xprc.xbias.ya)=0.4 v(xprc.xbias.gp)=0.77
-.nodeset v(xprf.vdda)=0.78 v(xprf.xbias.vs)=0.35 v(xprf.xbias.vm)=0.35 v(xprf.xbias.ya)=0.4 v(xprf.xbias.gp)=0.77
-.nodeset v(xmrc.vdda)=0.78 v(xmrc.xbias.vs)=0.35 v(xmrc.xbias.vm)=0.35 v(xmrc.xbias.ya)=0.4 v(xmrc.xbias.gp)=0.77
-.nodeset v(xmrf.vdda)=0.78 v(xmrf.xbias.vs)=0.35 v(xmrf.xbias.vm)=0.35 v(xmrf.xbias.ya)=0.4 v(xmrf.xbias.gp)=0.77
-.nodeset v(xmrdc.vdda)=0.78 v(xmrdc.xbias.vs)=0.35 v(xmrdc.xbias.vm)=0.35 v(xmrdc.xbias.ya)=0.4 v(xmrdc.xbias.gp)=0.77
-.nodeset v(xmrdf.vdda)=0.78 v(xmrdf.xbias.vs)=0.35 v(xmrdf.xbias.vm)=0.35 v(xmrdf.xbias.ya)=0.4 v(xmrdf.xbias.gp)=0.77
-.nodeset v(xp4bc.vdda)=0.78 v(xp4bc.xbias.vs)=0.35 v(xp4bc.xbias.vm)=0.35 v(xp4bc.xbias.ya)=0.4 v(xp4bc.xbias.gp)=0.77
-.nodeset v(xp4bf.vdda)=0.78 v(xp4bf.xbias.vs)=0.35 v(xp4bf.xbias.vm)=0.35 v(xp4bf.xbias.ya)=0.4 v(xp4bf.xbias.gp)=0.77
-.nodeset v(xmrbc.vdda)=0.78 v(xmrbc.xbias.vs)=0.35 v(xmrbc.xbias.vm)=0.35 v(xmrbc.xbias.ya)=0.4 v(xmrbc.xbias.gp)=0.77
-.nodeset v(xmrbf.vdda)=0.78 v(xmrbf.xbias.vs)=0.35 v(xmrbf.xbias.vm)=0.35 v(xmrbf.xbias.ya)=0.4 v(xmrbf.xbias.gp)=0.77
-.nodeset v(xreg.vdda)=0.78 v(xreg.xbias.vs)=0.35 v(xreg.xbias.vm)=0.35 v(xreg.xbias.ya)=0.4 v(xreg.xbias.gp)=0.77
+* the operating point, and gmin stepping alone fails on small changes of
+* the netlist. Every core therefore starts near its own levels of the
+* rail, the regulator's inputs and gain nodes, VE and VREFP. These move by
+* up to 0.3 V from slow to fast, so each start is a line in vdd, which
+* differs at every corner, through the levels of converged runs.
+.param vdda_start  = {0.786 - 1.34*(vdd - 1.2)}
+.param vs_start    = {0.357 - 0.56*(vdd - 1.2)}
+.param ya_start    = {0.435 - 1.12*(vdd - 1.2)}
+.param gp_start    = {0.770 + 2.23*(vdd - 1.2)}
+.param ve_start    = {0.355 - 0.55*(vdd - 1.2)}
+.param vrefp_start = {0.357 - 0.56*(vdd - 1.2)}
+.nodeset v(xn23c.vdda)={vdda_start} v(xn23c.xbias.vs)={vs_start} v(xn23c.xbias.vm)={vs_start} v(xn23c.xbias.ya)={ya_start} v(xn23c.xbias.gp)={gp_start} v(xn23c.ve)={ve_start} v(xn23c.vrefp)={vrefp_start}
+.nodeset v(xn23f.vdda)={vdda_start} v(xn23f.xbias.vs)={vs_start} v(xn23f.xbias.vm)={vs_start} v(xn23f.xbias.ya)={ya_start} v(xn23f.xbias.gp)={gp_start} v(xn23f.ve)={ve_start} v(xn23f.vrefp)={vrefp_start}
+.nodeset v(xp4c.vdda)={vdda_start} v(xp4c.xbias.vs)={vs_start} v(xp4c.xbias.vm)={vs_start} v(xp4c.xbias.ya)={ya_start} v(xp4c.xbias.gp)={gp_start} v(xp4c.ve)={ve_start} v(xp4c.vrefp)={vrefp_start}
+.nodeset v(xp4f.vdda)={vdda_start} v(xp4f.xbias.vs)={vs_start} v(xp4f.xbias.vm)={vs_start} v(xp4f.xbias.ya)={ya_start} v(xp4f.xbias.gp)={gp_start} v(xp4f.ve)={ve_start} v(xp4f.vrefp)={vrefp_start}
+.nodeset v(xn1c.vdda)={vdda_start} v(xn1c.xbias.vs)={vs_start} v(xn1c.xbias.vm)={vs_start} v(xn1c.xbias.ya)={ya_start} v(xn1c.xbias.gp)={gp_start} v(xn1c.ve)={ve_start} v(xn1c.vrefp)={vrefp_start}
+.nodeset v(xn1f.vdda)={vdda_start} v(xn1f.xbias.vs)={vs_start} v(xn1f.xbias.vm)={vs_start} v(xn1f.xbias.ya)={ya_start} v(xn1f.xbias.gp)={gp_start} v(xn1f.ve)={ve_start} v(xn1f.vrefp)={vrefp_start}
+.nodeset v(xprc.vdda)={vdda_start} v(xprc.xbias.vs)={vs_start} v(xprc.xbias.vm)={vs_start} v(xprc.xbias.ya)={ya_start} v(xprc.xbias.gp)={gp_start} v(xprc.ve)={ve_start} v(xprc.vrefp)={vrefp_start}
+.nodeset v(xprf.vdda)={vdda_start} v(xprf.xbias.vs)={vs_start} v(xprf.xbias.vm)={vs_start} v(xprf.xbias.ya)={ya_start} v(xprf.xbias.gp)={gp_start} v(xprf.ve)={ve_start} v(xprf.vrefp)={vrefp_start}
+.nodeset v(xmrc.vdda)={vdda_start} v(xmrc.xbias.vs)={vs_start} v(xmrc.xbias.vm)={vs_start} v(xmrc.xbias.ya)={ya_start} v(xmrc.xbias.gp)={gp_start} v(xmrc.ve)={ve_start} v(xmrc.vrefp)={vrefp_start}
+.nodeset v(xmrf.vdda)={vdda_start} v(xmrf.xbias.vs)={vs_start} v(xmrf.xbias.vm)={vs_start} v(xmrf.xbias.ya)={ya_start} v(xmrf.xbias.gp)={gp_start} v(xmrf.ve)={ve_start} v(xmrf.vrefp)={vrefp_start}
+.nodeset v(xmrdc.vdda)={vdda_start} v(xmrdc.xbias.vs)={vs_start} v(xmrdc.xbias.vm)={vs_start} v(xmrdc.xbias.ya)={ya_start} v(xmrdc.xbias.gp)={gp_start} v(xmrdc.ve)={ve_start} v(xmrdc.vrefp)={vrefp_start}
+.nodeset v(xmrdf.vdda)={vdda_start} v(xmrdf.xbias.vs)={vs_start} v(xmrdf.xbias.vm)={vs_start} v(xmrdf.xbias.ya)={ya_start} v(xmrdf.xbias.gp)={gp_start} v(xmrdf.ve)={ve_start} v(xmrdf.vrefp)={vrefp_start}
+.nodeset v(xp4bc.vdda)={vdda_start} v(xp4bc.xbias.vs)={vs_start} v(xp4bc.xbias.vm)={vs_start} v(xp4bc.xbias.ya)={ya_start} v(xp4bc.xbias.gp)={gp_start} v(xp4bc.ve)={ve_start} v(xp4bc.vrefp)={vrefp_start}
+.nodeset v(xp4bf.vdda)={vdda_start} v(xp4bf.xbias.vs)={vs_start} v(xp4bf.xbias.vm)={vs_start} v(xp4bf.xbias.ya)={ya_start} v(xp4bf.xbias.gp)={gp_start} v(xp4bf.ve)={ve_start} v(xp4bf.vrefp)={vrefp_start}
+.nodeset v(xmrbc.vdda)={vdda_start} v(xmrbc.xbias.vs)={vs_start} v(xmrbc.xbias.vm)={vs_start} v(xmrbc.xbias.ya)={ya_start} v(xmrbc.xbias.gp)={gp_start} v(xmrbc.ve)={ve_start} v(xmrbc.vrefp)={vrefp_start}
+.nodeset v(xmrbf.vdda)={vdda_start} v(xmrbf.xbias.vs)={vs_start} v(xmrbf.xbias.vm)={vs_start} v(xmrbf.xbias.ya)={ya_start} v(xmrbf.xbias.gp)={gp_start} v(xmrbf.ve)={ve_start} v(xmrbf.vrefp)={vrefp_start}
+.nodeset v(xreg.vdda)={vdda_start} v(xreg.xbias.vs)={vs_start} v(xreg.xbias.vm)={vs_start} v(xreg.xbias.ya)={ya_start} v(xreg.xbias.gp)={gp_start} v(xreg.ve)={ve_start} v(xreg.vrefp)={vrefp_start}
+
+* The comparator's clamp-phase latch holds either state while az and cl
+* are both high, and gmin stepping found no solution between the two. The
+* auto-zero cores start it in the line phase, as at the end of bit-cycle 4.
+.nodeset v(xprc.xcomparator.half)={vdd} v(xprc.xcomparator.half_n)=0
+.nodeset v(xprf.xcomparator.half)={vdd} v(xprf.xcomparator.half_n)=0
 
 * ---------------------------------------------------------------------------
 * Held levels
@@ -221,75 +243,92 @@ XRn1_n23c  xn23c.xdivider.n1 xn23c.xdivider.xn1.gc xn23c.xdivider.xn1.gf xn23c.v
 XRp4_n23c  xn23c.xdivider.p4 xn23c.xdivider.p4_gc xn23c.xdivider.p4_gf xn23c.xdivider.xp4.gs xn23c.vrefp xn23c.vbn pcell_rest
 XRpr_n23c  xn23c.xdivider.pr xn23c.xdivider.pr_gc xn23c.xdivider.pr_gf xn23c.xdivider.xpr.gs xn23c.vrefp xn23c.vbn pcell_rest
 XRmr_n23c  xn23c.xinput.mr   xn23c.xinput.gc      xn23c.xinput.gf      xn23c.vrefp ncell_rest
+XRms_n23c  xn23c.xinput.ms   xn23c.xinput.xres.gc xn23c.xinput.xres.gf xn23c.vrefp ncell_rest
 
 XRn1_n23f  xn23f.xdivider.n1 xn23f.xdivider.xn1.gc xn23f.xdivider.xn1.gf xn23f.vrefp ncell_rest
 XRp4_n23f  xn23f.xdivider.p4 xn23f.xdivider.p4_gc xn23f.xdivider.p4_gf xn23f.xdivider.xp4.gs xn23f.vrefp xn23f.vbn pcell_rest
 XRpr_n23f  xn23f.xdivider.pr xn23f.xdivider.pr_gc xn23f.xdivider.pr_gf xn23f.xdivider.xpr.gs xn23f.vrefp xn23f.vbn pcell_rest
 XRmr_n23f  xn23f.xinput.mr   xn23f.xinput.gc      xn23f.xinput.gf      xn23f.vrefp ncell_rest
+XRms_n23f  xn23f.xinput.ms   xn23f.xinput.xres.gc xn23f.xinput.xres.gf xn23f.vrefp ncell_rest
 
 XRn1_p4c   xp4c.xdivider.n1  xp4c.xdivider.xn1.gc  xp4c.xdivider.xn1.gf  xp4c.vrefp ncell_rest
 XRpr_p4c   xp4c.xdivider.pr  xp4c.xdivider.pr_gc  xp4c.xdivider.pr_gf  xp4c.xdivider.xpr.gs  xp4c.vrefp xp4c.vbn pcell_rest
 XRmr_p4c   xp4c.xinput.mr    xp4c.xinput.gc       xp4c.xinput.gf       xp4c.vrefp ncell_rest
+XRms_p4c   xp4c.xinput.ms    xp4c.xinput.xres.gc  xp4c.xinput.xres.gf  xp4c.vrefp ncell_rest
 
 XRn1_p4f   xp4f.xdivider.n1  xp4f.xdivider.xn1.gc  xp4f.xdivider.xn1.gf  xp4f.vrefp ncell_rest
 XRpr_p4f   xp4f.xdivider.pr  xp4f.xdivider.pr_gc  xp4f.xdivider.pr_gf  xp4f.xdivider.xpr.gs  xp4f.vrefp xp4f.vbn pcell_rest
 XRmr_p4f   xp4f.xinput.mr    xp4f.xinput.gc       xp4f.xinput.gf       xp4f.vrefp ncell_rest
+XRms_p4f   xp4f.xinput.ms    xp4f.xinput.xres.gc  xp4f.xinput.xres.gf  xp4f.vrefp ncell_rest
 
 XRpr_n1c   xn1c.xdivider.pr  xn1c.xdivider.pr_gc  xn1c.xdivider.pr_gf  xn1c.xdivider.xpr.gs  xn1c.vrefp xn1c.vbn pcell_rest
 XRmr_n1c   xn1c.xinput.mr    xn1c.xinput.gc       xn1c.xinput.gf       xn1c.vrefp ncell_rest
+XRms_n1c   xn1c.xinput.ms    xn1c.xinput.xres.gc  xn1c.xinput.xres.gf  xn1c.vrefp ncell_rest
 
 XRpr_n1f   xn1f.xdivider.pr  xn1f.xdivider.pr_gc  xn1f.xdivider.pr_gf  xn1f.xdivider.xpr.gs  xn1f.vrefp xn1f.vbn pcell_rest
 XRmr_n1f   xn1f.xinput.mr    xn1f.xinput.gc       xn1f.xinput.gf       xn1f.vrefp ncell_rest
+XRms_n1f   xn1f.xinput.ms    xn1f.xinput.xres.gc  xn1f.xinput.xres.gf  xn1f.vrefp ncell_rest
 
 XRmr_prc   xprc.xinput.mr    xprc.xinput.gc       xprc.xinput.gf       xprc.vrefp ncell_rest
+XRms_prc   xprc.xinput.ms    xprc.xinput.xres.gc  xprc.xinput.xres.gf  xprc.vrefp ncell_rest
 XRmr_prf   xprf.xinput.mr    xprf.xinput.gc       xprf.xinput.gf       xprf.vrefp ncell_rest
+XRms_prf   xprf.xinput.ms    xprf.xinput.xres.gc  xprf.xinput.xres.gf  xprf.vrefp ncell_rest
 
 XRn1_mrc   xmrc.xdivider.n1  xmrc.xdivider.xn1.gc  xmrc.xdivider.xn1.gf  xmrc.vrefp ncell_rest
 XRn2_mrc   xmrc.xdivider.n2  xmrc.xdivider.xn2.gc  xmrc.xdivider.xn2.gf  xmrc.vrefp ncell_rest
 XRn3_mrc   xmrc.xdivider.n3  xmrc.xdivider.xn3.gc  xmrc.xdivider.xn3.gf  xmrc.vrefp ncell_rest
 XRp4_mrc   xmrc.xdivider.p4  xmrc.xdivider.p4_gc  xmrc.xdivider.p4_gf  xmrc.xdivider.xp4.gs  xmrc.vrefp xmrc.vbn pcell_rest
 XRpr_mrc   xmrc.xdivider.pr  xmrc.xdivider.pr_gc  xmrc.xdivider.pr_gf  xmrc.xdivider.xpr.gs  xmrc.vrefp xmrc.vbn pcell_rest
+XRms_mrc   xmrc.xinput.ms    xmrc.xinput.xres.gc  xmrc.xinput.xres.gf  xmrc.vrefp ncell_rest
 
 XRn1_mrf   xmrf.xdivider.n1  xmrf.xdivider.xn1.gc  xmrf.xdivider.xn1.gf  xmrf.vrefp ncell_rest
 XRn2_mrf   xmrf.xdivider.n2  xmrf.xdivider.xn2.gc  xmrf.xdivider.xn2.gf  xmrf.vrefp ncell_rest
 XRn3_mrf   xmrf.xdivider.n3  xmrf.xdivider.xn3.gc  xmrf.xdivider.xn3.gf  xmrf.vrefp ncell_rest
 XRp4_mrf   xmrf.xdivider.p4  xmrf.xdivider.p4_gc  xmrf.xdivider.p4_gf  xmrf.xdivider.xp4.gs  xmrf.vrefp xmrf.vbn pcell_rest
 XRpr_mrf   xmrf.xdivider.pr  xmrf.xdivider.pr_gc  xmrf.xdivider.pr_gf  xmrf.xdivider.xpr.gs  xmrf.vrefp xmrf.vbn pcell_rest
+XRms_mrf   xmrf.xinput.ms    xmrf.xinput.xres.gc  xmrf.xinput.xres.gf  xmrf.vrefp ncell_rest
 
 XRn1_mrdc  xmrdc.xdivider.n1 xmrdc.xdivider.xn1.gc xmrdc.xdivider.xn1.gf xmrdc.vrefp ncell_rest
 XRn2_mrdc  xmrdc.xdivider.n2 xmrdc.xdivider.xn2.gc xmrdc.xdivider.xn2.gf xmrdc.vrefp ncell_rest
 XRn3_mrdc  xmrdc.xdivider.n3 xmrdc.xdivider.xn3.gc xmrdc.xdivider.xn3.gf xmrdc.vrefp ncell_rest
 XRp4_mrdc  xmrdc.xdivider.p4 xmrdc.xdivider.p4_gc xmrdc.xdivider.p4_gf xmrdc.xdivider.xp4.gs xmrdc.vrefp xmrdc.vbn pcell_rest
 XRpr_mrdc  xmrdc.xdivider.pr xmrdc.xdivider.pr_gc xmrdc.xdivider.pr_gf xmrdc.xdivider.xpr.gs xmrdc.vrefp xmrdc.vbn pcell_rest
+XRms_mrdc  xmrdc.xinput.ms   xmrdc.xinput.xres.gc xmrdc.xinput.xres.gf xmrdc.vrefp ncell_rest
 
 XRn1_mrdf  xmrdf.xdivider.n1 xmrdf.xdivider.xn1.gc xmrdf.xdivider.xn1.gf xmrdf.vrefp ncell_rest
 XRn2_mrdf  xmrdf.xdivider.n2 xmrdf.xdivider.xn2.gc xmrdf.xdivider.xn2.gf xmrdf.vrefp ncell_rest
 XRn3_mrdf  xmrdf.xdivider.n3 xmrdf.xdivider.xn3.gc xmrdf.xdivider.xn3.gf xmrdf.vrefp ncell_rest
 XRp4_mrdf  xmrdf.xdivider.p4 xmrdf.xdivider.p4_gc xmrdf.xdivider.p4_gf xmrdf.xdivider.xp4.gs xmrdf.vrefp xmrdf.vbn pcell_rest
 XRpr_mrdf  xmrdf.xdivider.pr xmrdf.xdivider.pr_gc xmrdf.xdivider.pr_gf xmrdf.xdivider.xpr.gs xmrdf.vrefp xmrdf.vbn pcell_rest
+XRms_mrdf  xmrdf.xinput.ms   xmrdf.xinput.xres.gc xmrdf.xinput.xres.gf xmrdf.vrefp ncell_rest
 
 XRn1_p4bc  xp4bc.xdivider.n1 xp4bc.xdivider.xn1.gc xp4bc.xdivider.xn1.gf xp4bc.vrefp ncell_rest
 XRn2_p4bc  xp4bc.xdivider.n2 xp4bc.xdivider.xn2.gc xp4bc.xdivider.xn2.gf xp4bc.vrefp ncell_rest
 XRn3_p4bc  xp4bc.xdivider.n3 xp4bc.xdivider.xn3.gc xp4bc.xdivider.xn3.gf xp4bc.vrefp ncell_rest
+XRms_p4bc  xp4bc.xinput.ms   xp4bc.xinput.xres.gc xp4bc.xinput.xres.gf xp4bc.vrefp ncell_rest
 
 XRn1_p4bf  xp4bf.xdivider.n1 xp4bf.xdivider.xn1.gc xp4bf.xdivider.xn1.gf xp4bf.vrefp ncell_rest
 XRn2_p4bf  xp4bf.xdivider.n2 xp4bf.xdivider.xn2.gc xp4bf.xdivider.xn2.gf xp4bf.vrefp ncell_rest
 XRn3_p4bf  xp4bf.xdivider.n3 xp4bf.xdivider.xn3.gc xp4bf.xdivider.xn3.gf xp4bf.vrefp ncell_rest
+XRms_p4bf  xp4bf.xinput.ms   xp4bf.xinput.xres.gc xp4bf.xinput.xres.gf xp4bf.vrefp ncell_rest
 
 XRn1_mrbc  xmrbc.xdivider.n1 xmrbc.xdivider.xn1.gc xmrbc.xdivider.xn1.gf xmrbc.vrefp ncell_rest
 XRn2_mrbc  xmrbc.xdivider.n2 xmrbc.xdivider.xn2.gc xmrbc.xdivider.xn2.gf xmrbc.vrefp ncell_rest
 XRn3_mrbc  xmrbc.xdivider.n3 xmrbc.xdivider.xn3.gc xmrbc.xdivider.xn3.gf xmrbc.vrefp ncell_rest
 XRpr_mrbc  xmrbc.xdivider.pr xmrbc.xdivider.pr_gc xmrbc.xdivider.pr_gf xmrbc.xdivider.xpr.gs xmrbc.vrefp xmrbc.vbn pcell_rest
+XRmr_mrbc  xmrbc.xinput.mr   xmrbc.xinput.gc      xmrbc.xinput.gf      xmrbc.vrefp ncell_rest
 
 XRn1_mrbf  xmrbf.xdivider.n1 xmrbf.xdivider.xn1.gc xmrbf.xdivider.xn1.gf xmrbf.vrefp ncell_rest
 XRn2_mrbf  xmrbf.xdivider.n2 xmrbf.xdivider.xn2.gc xmrbf.xdivider.xn2.gf xmrbf.vrefp ncell_rest
 XRn3_mrbf  xmrbf.xdivider.n3 xmrbf.xdivider.xn3.gc xmrbf.xdivider.xn3.gf xmrbf.vrefp ncell_rest
 XRpr_mrbf  xmrbf.xdivider.pr xmrbf.xdivider.pr_gc xmrbf.xdivider.pr_gf xmrbf.xdivider.xpr.gs xmrbf.vrefp xmrbf.vbn pcell_rest
+XRmr_mrbf  xmrbf.xinput.mr   xmrbf.xinput.gc      xmrbf.xinput.gf      xmrbf.vrefp ncell_rest
 
 XRn1_reg   xreg.xdivider.n1  xreg.xdivider.xn1.gc  xreg.xdivider.xn1.gf  xreg.vrefp ncell_rest
 XRp4_reg   xreg.xdivider.p4  xreg.xdivider.p4_gc  xreg.xdivider.p4_gf  xreg.xdivider.xp4.gs  xreg.vrefp xreg.vbn pcell_rest
 XRpr_reg   xreg.xdivider.pr  xreg.xdivider.pr_gc  xreg.xdivider.pr_gf  xreg.xdivider.xpr.gs  xreg.vrefp xreg.vbn pcell_rest
 XRmr_reg   xreg.xinput.mr    xreg.xinput.gc       xreg.xinput.gf       xreg.vrefp ncell_rest
+XRms_reg   xreg.xinput.ms    xreg.xinput.xres.gc  xreg.xinput.xres.gf  xreg.vrefp ncell_rest
 
 * VBN held while IREF is on the divider
 Lvbn_n23c   xp4c.vbn                 xn23c.vbn                {choke}
@@ -308,7 +347,7 @@ Lgcm_mrf    xmrc.xinput.gc           xmrf.xinput.gc           {choke}
 Lgcm_mrdf   xmrdc.xinput.gc          xmrdf.xinput.gc          {choke}
 Lgc4_p4bf   xp4bc.xdivider.p4_gc     xp4bf.xdivider.p4_gc     {choke}
 Lgs4_p4bf   xp4bc.xdivider.xp4.gs    xp4bf.xdivider.xp4.gs    {choke}
-Lgcm_mrbf   xmrbc.xinput.gc          xmrbf.xinput.gc          {choke}
+Lgcm_mrbf   xmrbc.xinput.xres.gc     xmrbf.xinput.xres.gc     {choke}
 
 * N2 and N3 hold their halves of IREF
 .subckt n23_hold gc2 gf2 gc3 gf3 gc2_h gf2_h gc3_h gf3_h
@@ -482,13 +521,13 @@ XRpr_c      xprc.vrefp xprc.xdivider.pr_gf   vdd 0 vdd 0 divider_switch wn=16u w
 XSpr_c      xprc.vbn  xprc.xdivider.xpr.gs   vdd 0 0 divider_gate_switch w=1u          $ copy of the sink gate switch
 Xbpr_f      xprf.db   xprf.xdivider.pr_gf    vdd 0 divider_break width=4u     $ copy of the fine gate switch
 
-* MR on IN and on CB
+* MR's photodiode pair on IN and residue pair on CB
 Xbmr_c      xmrc.in   xmrc.xinput.gc   vdd 0 input_memory_break width=8u fingers=2         $ copy of the IN coarse gate switch
 Xbmr_f      xmrf.in   xmrf.xinput.gf   vdd 0 input_memory_break width=6u                   $ copy of the IN fine gate switch
 Xbmr_dark_c xmrdc.in  xmrdc.xinput.gc  vdd 0 input_memory_break width=8u fingers=2         $ copy of the IN coarse gate switch
 Xbmr_dark_f xmrdf.in  xmrdf.xinput.gf  vdd 0 input_memory_break width=6u                   $ copy of the IN fine gate switch
-Xbmr_cb_c   xmrbc.cb  xmrbc.xinput.gc  xmrbc.ve vdd 0 input_memory_tbreak width=8u fingers=2   $ copy of the CB coarse T-switch
-Xbmr_cb_f   xmrbf.cb  xmrbf.xinput.gf  xmrbf.ve vdd 0 input_memory_tbreak width=12u fingers=2  $ copy of the CB fine T-switch
+Xbmr_cb_c   xmrbc.cb  xmrbc.xinput.xres.gc  xmrbc.ve vdd 0 input_memory_tbreak width=4u  $ copy of the coarse T-switch
+Xbmr_cb_f   xmrbf.cb  xmrbf.xinput.xres.gf  xmrbf.ve vdd 0 input_memory_tbreak width=4u  $ copy of the fine T-switch
 
 * VDDA regulator at the pass gate
 Xbvdda      xreg.xbias.gp  xreg.vdda  vdd 0 regulator_break                   $ copy of the pass device

@@ -20,7 +20,7 @@ step_decision bench: 20.25 uA without and with a supply step before a decision
 * bit 1 of the second conversion, after the auto-zero and before the bus
 * clamp releases. At 20.25 uA bit 1 sees MR - PR = 250 nA.
 .param vstep = '(vdd <= 1.2) ? 0.1 : -0.1'
-vdd   vdd   0  pwl(0 {vdd} 9600.3n {vdd} 9601.3n {vdd+vstep})
+vdd   vdd   0  pwl(0 {vdd} 10300.3n {vdd} 10301.3n {vdd+vstep})
 * reference: a current source with 1.2 V of compliance
 vrsup rsup  0  1.2
 iref  rsup  iref_pin  {iref}
@@ -36,7 +36,7 @@ cpd   in_pin 0  2p
 dpd   in_pin pdk  dbench
 vpdk  pdk   0  1.2
 
-vstart start_src 0  pwl(0 0 850n 0 850.2n {vdd} 12900n {vdd} 12900.2n 0)
+vstart start_src 0  pwl(0 0 850n 0 850.2n {vdd} 13600n {vdd} 13600.2n 0)
 rstart start_src start  50
 vclk   clk_src   0  pulse(0 {vdd} 100n 200p 200p 49.8n 100n)
 rclk   clk_src   clk  50
@@ -57,8 +57,9 @@ xdut vdd 0 in_pin iref_pin clk rst_n start
 .control
 * Start from zero with reset held, because hold capacitors behind open
 * switches leave the operating point without a unique solution. VDDA needs
-* about 600 ns to settle when slow, so the first conversion starts at 900 ns.
-tran 1n 17.20u uic
+* about 600 ns to settle when slow, and the sequencer's warm-up
+* after reset puts the first conversion at 1500 ns.
+tran 1n 17.90u uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -91,14 +91,14 @@ Vpr_f   pr_f_on   0  pwl(0 0
 + {fine_on(-1)} 0 {fine_on(-1) + tedge} 1 {fine_off(-1)} 1 {fine_off(-1) + tedge} 0
 + {fine_on(6)}  0 {fine_on(6) + tedge}  1 {fine_off(6)}  1 {fine_off(6) + tedge}  0)
 
-* MR takes both phases of cycle 0 coarse and both of cycle 1 fine on IN,
-* and samples CB in cycle 10. In cycles -3 to -1 its node is parked and IN
-* joins it, so the IN gate switches write the gates near VE.
+* MR's photodiode pair takes both phases of cycle 0 coarse and both of
+* cycle 1 fine on IN, and its residue pair samples CB in cycle 10. In
+* cycles -3 to -1 the photodiode pair's node is parked and IN joins it, so
+* the IN gate switches write its gates near VE.
 Vmr_c   mr_c_on   0  pwl(0 0
 + {coarse_on(-3)} 0 {coarse_on(-3) + tedge} 1 {coarse_off(-1)} 1 {coarse_off(-1) + tedge} 0
 + {coarse_on(0)}  0 {coarse_on(0) + tedge}  1 {coarse_off(0)}  1 {coarse_off(0) + tedge}  0
-+ {fine_on(0)}    0 {fine_on(0) + tedge}    1 {fine_off(0)}    1 {fine_off(0) + tedge}    0
-+ {coarse_on(10)} 0 {coarse_on(10) + tedge} 1 {coarse_off(10)} 1 {coarse_off(10) + tedge} 0)
++ {fine_on(0)}    0 {fine_on(0) + tedge}    1 {fine_off(0)}    1 {fine_off(0) + tedge}    0)
 Vmr_ci  mr_ci_on  0  pwl(0 0
 + {coarse_on(-3)} 0 {coarse_on(-3) + tedge} 1 {coarse_off(-1)} 1 {coarse_off(-1) + tedge} 0
 + {coarse_on(0)}  0 {coarse_on(0) + tedge}  1 {coarse_off(0)}  1 {coarse_off(0) + tedge}  0
@@ -107,10 +107,21 @@ Vmr_fi  mr_fi_on  0  pwl(0 0
 + {fine_on(-1)}  0 {fine_on(-1) + tedge}  1 {fine_off(-1)}  1 {fine_off(-1) + tedge}  0
 + {coarse_on(1)} 0 {coarse_on(1) + tedge} 1 {coarse_off(1)} 1 {coarse_off(1) + tedge} 0
 + {fine_on(1)}   0 {fine_on(1) + tedge}   1 {fine_off(1)}   1 {fine_off(1) + tedge}   0)
-Vmr_cc  mr_cc_on  0  pwl(0 0
+Vms_c   ms_c_on   0  pwl(0 0
 + {coarse_on(10)} 0 {coarse_on(10) + tedge} 1 {coarse_off(10)} 1 {coarse_off(10) + tedge} 0)
-Vmr_fc  mr_fc_on  0  pwl(0 0
+Vms_cc  ms_cc_on  0  pwl(0 0
++ {coarse_on(10)} 0 {coarse_on(10) + tedge} 1 {coarse_off(10)} 1 {coarse_off(10) + tedge} 0)
+Vms_fc  ms_fc_on  0  pwl(0 0
 + {fine_on(10)}  0 {fine_on(10) + tedge}  1 {fine_off(10)}  1 {fine_off(10) + tedge}  0)
+
+* each pair precharged until it first samples, and the photodiode pair
+* off once the residue pair has taken over
+Vmr_p   mr_p_on   0  pwl(0 1
++ {enable(-3)} 1 {enable(-3) + tedge} 0)
+Vmr_o   mr_o_on   0  pwl(0 0
++ {enable(10)} 0 {enable(10) + tedge} 1)
+Vms_p   ms_p_on   0  pwl(0 1
++ {enable(10)} 1 {enable(10) + tedge} 0)
 
 * bus connections
 Vn1_d   n1_d_on   0  pwl(0 0
@@ -130,19 +141,21 @@ Vmr_in  mr_in_on  0  pwl(0 0
 Vmr_cb  mr_cb_on  0  pwl(0 0
 + {enable(3)} 0 {enable(3) + tedge} 1 {release(3)}  1 {release(3) + tedge}  0
 + {enable(7)} 0 {enable(7) + tedge} 1 {release(7)}  1 {release(7) + tedge}  0
-+ {enable(9)} 0 {enable(9) + tedge} 1 {release(11)} 1 {release(11) + tedge} 0)
++ {enable(9)} 0 {enable(9) + tedge} 1 {release(9)}  1 {release(9) + tedge}  0)
+Vms_cb  ms_cb_on  0  pwl(0 0
++ {enable(10)} 0 {enable(10) + tedge} 1 {release(11)} 1 {release(11) + tedge} 0)
 Vpr_cb  pr_cb_on  0  pwl(0 0
 + {enable(7)} 0 {enable(7) + tedge} 1 {release(9)} 1 {release(9) + tedge} 0)
 Vp4_cb  p4_cb_on  0  pwl(0 0
 + {enable(9)} 0 {enable(9) + tedge} 1 {release(10)} 1 {release(10) + tedge} 0)
 
-* IREF steering, make before break
+* IREF steering as the drivers do it: VBN held first, make before break
 Viref_d iref_d_on 0  pwl(0 0
-+ {enable(2)} 0 {enable(2) + tedge} 1 {release(2)} 1 {release(2) + tedge} 0
-+ {enable(5)} 0 {enable(5) + tedge} 1 {release(5)} 1 {release(5) + tedge} 0)
++ {enable(2) + 3n} 0 {enable(2) + 3n + tedge} 1 {release(2)} 1 {release(2) + tedge} 0
++ {enable(5) + 3n} 0 {enable(5) + 3n + tedge} 1 {release(5)} 1 {release(5) + tedge} 0)
 Viref_b iref_b_on 0  pwl(0 1
-+ {release(1)} 1 {release(1) + tedge} 0 {enable(3)} 0 {enable(3) + tedge} 1
-+ {release(4)} 1 {release(4) + tedge} 0 {enable(6)} 0 {enable(6) + tedge} 1)
++ {enable(2) + 6n} 1 {enable(2) + 6n + tedge} 0 {enable(3)} 0 {enable(3) + tedge} 1
++ {enable(5) + 6n} 1 {enable(5) + 6n + tedge} 0 {enable(6)} 0 {enable(6) + tedge} 1)
 Vtrk    trk_on    0  pwl(0 1
 + {enable(2)} 1 {enable(2) + tedge} 0 {release(2)} 0 {release(2) + tedge} 1
 + {enable(5)} 1 {enable(5) + tedge} 0 {release(5)} 0 {release(5) + tedge} 1)
@@ -165,7 +178,9 @@ Vmr_k   mr_k_on   0  pwl(0 1
 + {enable(0)} 1 {enable(0) + tedge} 0 {enable(2)} 0 {enable(2) + tedge} 1
 + {enable(3)} 1 {enable(3) + tedge} 0 {enable(4)} 0 {enable(4) + tedge} 1
 + {enable(7)} 1 {enable(7) + tedge} 0 {enable(8)} 0 {enable(8) + tedge} 1
-+ {enable(9)} 1 {enable(9) + tedge} 0)
++ {enable(9)} 1 {enable(9) + tedge} 0 {enable(10)} 0 {enable(10) + tedge} 1)
+Vms_k   ms_k_on   0  pwl(0 1
++ {enable(10)} 1 {enable(10) + tedge} 0)
 Vin_k   in_k_on   0  pwl(0 1
 + {enable(0)} 1 {enable(0) + tedge} 0 {enable(2)} 0 {enable(2) + tedge} 1)
 Vdb_k   db_k_on   0  pwl(0 1
@@ -192,8 +207,12 @@ Xpr_f   pr_f_on   pr_f   pr_f_n   drive
 Xmr_c   mr_c_on   mr_c   mr_c_n   drive
 Xmr_ci  mr_ci_on  mr_ci  mr_ci_n  drive
 Xmr_fi  mr_fi_on  mr_fi  mr_fi_n  drive
-Xmr_cc  mr_cc_on  mr_cc  mr_cc_n  drive
-Xmr_fc  mr_fc_on  mr_fc  mr_fc_n  drive
+Xms_c   ms_c_on   ms_c   ms_c_n   drive
+Xms_cc  ms_cc_on  ms_cc  ms_cc_n  drive
+Xms_fc  ms_fc_on  ms_fc  ms_fc_n  drive
+Xmr_o   mr_o_on   mr_o   mr_o_n   drive
+Xmr_p   mr_p_on   mr_p   mr_p_n   drive
+Xms_p   ms_p_on   ms_p   ms_p_n   drive
 Xn1_d   n1_d_on   n1_d   n1_d_n   drive
 Xn2_d   n2_d_on   n2_d   n2_d_n   drive
 Xn3_d   n3_d_on   n3_d   n3_d_n   drive
@@ -201,6 +220,7 @@ Xp4_d   p4_d_on   p4_d   p4_d_n   drive
 Xpr_d   pr_d_on   pr_d   pr_d_n   drive
 Xmr_in  mr_in_on  mr_in  mr_in_n  drive
 Xmr_cb  mr_cb_on  mr_cb  mr_cb_n  drive
+Xms_cb  ms_cb_on  ms_cb  ms_cb_n  drive
 Xpr_cb  pr_cb_on  pr_cb  pr_cb_n  drive
 Xp4_cb  p4_cb_on  p4_cb  p4_cb_n  drive
 Xiref_d iref_d_on iref_d iref_d_n drive
@@ -212,6 +232,7 @@ Xn3_k   n3_k_on   n3_k   n3_k_n   drive
 Xp4_k   p4_k_on   p4_k   p4_k_n   drive
 Xpr_k   pr_k_on   pr_k   pr_k_n   drive
 Xmr_k   mr_k_on   mr_k   mr_k_n   drive
+Xms_k   ms_k_on   ms_k   ms_k_n   drive
 Xin_k   in_k_on   in_k   in_k_n   drive
 Xdb_k   db_k_on   db_k   db_k_n   drive
 Xaz     az_on     az     az_n     drive
@@ -241,9 +262,9 @@ dpd    in_pin   pdk       dbench
 
 xbias iref_pin db vdda vrefp vbn ve iref_d iref_d_n iref_b iref_b_n trk trk_n vdd 0 bias
 
-xinput in_pin cb ve vrefp mr_c mr_c_n mr_ci mr_ci_n mr_fi mr_fi_n
-+ mr_cc mr_cc_n mr_fc mr_fc_n mr_in mr_in_n mr_cb mr_cb_n
-+ mr_k mr_k_n in_k in_k_n vdda vdd 0 input_memory
+xinput in_pin cb ve vrefp mr_c mr_ci mr_fi mr_fi_n mr_in mr_in_n mr_cb mr_cb_n
++ mr_k mr_k_n mr_o mr_o_n mr_p ms_c ms_cc ms_cc_n ms_fc ms_fc_n ms_cb ms_cb_n ms_k ms_k_n ms_p
++ in_k in_k_n vdda vdd 0 input_memory
 
 xdivider db cb ve vrefp vbn n1_c n1_c_n n1_f n1_f_n n23_c n23_c_n n23_f n23_f_n
 + p4_c p4_c_n p4_cd p4_cd_n p4_fd p4_fd_n p4_cc p4_cc_n p4_fc p4_fc_n
@@ -271,7 +292,15 @@ cw_cmpo   cmpo      0  10f
 
 * Each probe holds CB at VREFP, the virtual earth at which every receiver
 * ends its sampling, so a read sees the cell as P4 or the comparator would.
-Ebuffer    buffer    0         vrefp        0  1
+Ebuffer    buffer_at 0         vrefp        0  1
+
+* The probe level steps up by 5 mV ahead of each read, so that the read
+* cell's output conductance is measured as well.
+.param dv_probe = 5m
+Vstep      buffer    buffer_at pwl(0 0
++ {edge(4) - 60n}  0 {edge(4) - 60n + tedge}  {dv_probe} {edge(4) - 35n}  {dv_probe} {edge(4) - 35n + tedge}  0
++ {edge(9) - 60n}  0 {edge(9) - 60n + tedge}  {dv_probe} {edge(9) - 35n}  {dv_probe} {edge(9) - 35n + tedge}  0
++ {edge(12) - 60n} 0 {edge(12) - 60n + tedge} {dv_probe} {edge(12) - 35n} {dv_probe} {edge(12) - 35n + tedge} 0)
 Vprobe_mr  buffer    tap_mr    0
 Sprobe_mr  tap_mr    cb        read_mr_on   0  probe
 Vprobe_pr  buffer    tap_pr    0
@@ -298,6 +327,16 @@ Vread_pr   read_pr_on 0  pwl(0 0
 .csparam half_to      = {edge(9) - 2n}
 .csparam residue_from = {edge(12) - window - 2n}
 .csparam residue_to   = {edge(12) - 2n}
+.csparam step_mv      = {1e3*dv_probe}
+.csparam held_up_from    = {edge(4) - 45n}
+.csparam held_up_to      = {edge(4) - 35n}
+.csparam half_up_from    = {edge(9) - 45n}
+.csparam half_up_to      = {edge(9) - 35n}
+.csparam residue_up_from = {edge(12) - 45n}
+.csparam residue_up_to   = {edge(12) - 35n}
+.csparam held_read    = {edge(4) - 2n}
+.csparam half_read    = {edge(9) - 2n}
+.csparam residue_read = {edge(12) - 2n}
 .csparam decided_at   = {edge(8) - 1n}
 .csparam mr_in_end    = {edge(2) - 0.1n}
 .csparam pr_end       = {edge(7) - 0.1n}
@@ -333,6 +372,18 @@ let c_mr_in  = 1
 let c_mr     = 1
 let ref_in   = 0
 let ref_cb   = 0
+let held_up    = -1
+let pr_up      = 1
+let residue_up = -1
+let ref_held    = 0
+let ref_half    = 0
+let ref_residue = 0
+meas tran held_up    avg i(vprobe_mr) from=$&held_up_from    to=$&held_up_to
+meas tran pr_up      avg i(vprobe_pr) from=$&half_up_from    to=$&half_up_to
+meas tran residue_up avg i(vprobe_mr) from=$&residue_up_from to=$&residue_up_to
+meas tran ref_held    find v(vrefp) at=$&held_read
+meas tran ref_half    find v(vrefp) at=$&half_read
+meas tran ref_residue find v(vrefp) at=$&residue_read
 meas tran held     avg i(vprobe_mr) from=$&held_from    to=$&held_to
 meas tran pr_probe avg i(vprobe_pr) from=$&half_from    to=$&half_to
 meas tran residue  avg i(vprobe_mr) from=$&residue_from to=$&residue_to
@@ -369,6 +420,7 @@ if cmpo_end < supply/2
 end
 
 let error_na      = 1e9*(residue - 7.3e-6)
+let pedestal_na   = 1e9*(held - 27.3e-6)
 let residue_ua    = 1e6*residue
 let held_mr_ua    = 1e6*held
 let held_pr_ua    = 1e6*half
@@ -380,12 +432,38 @@ let ve[3]         = ve_mr
 let ve_spread_mv  = 1e3*(vecmax(ve) - vecmin(ve))
 let mr_in_excursion_mv = 1e3*(c_mr_in - ref_in)
 let mr_cb_excursion_mv = 1e3*(c_mr - ref_cb)
+* Split of the subtraction. MR and PR are read at VREFP and meet P4 at
+* its V*; the residue pair takes P4 at its own V* and is read at VREFP.
+* P4's own conductance is not read, so its term is what is left.
+let g_mr_us      = 1e9*(held_up - held)/step_mv
+let g_pr_us      = 1e9*(pr_up - pr_probe)/step_mv
+let g_residue_us = 1e9*(residue_up - residue)/step_mv
+let mr_to_p4_dv_mv = 1e3*(ve_p4 - ref_held)
+let pr_to_p4_dv_mv = 1e3*(ve_p4 - ref_half)
+let p4_to_mr_dv_mv = 1e3*(ve_mr - ve_p4)
+let mr_to_p4_na    = g_mr_us*mr_to_p4_dv_mv
+let pr_to_p4_na    = g_pr_us*pr_to_p4_dv_mv
+let residue_read_na = g_residue_us*1e3*(ref_residue - ve_mr)
+let p4_to_mr_rest_na = copy_error_na - mr_to_p4_na - pr_to_p4_na - residue_read_na
+echo "g_mr_us = $&g_mr_us"
+echo "g_pr_us = $&g_pr_us"
+echo "g_residue_us = $&g_residue_us"
+echo "mr_to_p4_dv_mv = $&mr_to_p4_dv_mv"
+echo "pr_to_p4_dv_mv = $&pr_to_p4_dv_mv"
+echo "p4_to_mr_dv_mv = $&p4_to_mr_dv_mv"
+echo "mr_to_p4_na = $&mr_to_p4_na"
+echo "pr_to_p4_na = $&pr_to_p4_na"
+echo "residue_read_na = $&residue_read_na"
+echo "p4_to_mr_rest_na = $&p4_to_mr_rest_na"
+echo "v_star_photodiode = $&ve_mr_in"
+echo "v_star_residue = $&ve_mr"
 echo "held_mr_ua = $&held_mr_ua"
+echo "pedestal_na = $&pedestal_na"
 echo "held_pr_ua = $&held_pr_ua"
 echo "copy_error_na = $&copy_error_na"
 echo "ve_spread_mv = $&ve_spread_mv"
-echo "mr_in_excursion_mv = $&mr_in_excursion_mv"
-echo "mr_cb_excursion_mv = $&mr_cb_excursion_mv"
+echo "photodiode_excursion_mv = $&mr_in_excursion_mv"
+echo "residue_excursion_mv = $&mr_cb_excursion_mv"
 echo "residue_ua = $&residue_ua"
 echo "error_na = $&error_na"
 .endc

@@ -27,13 +27,13 @@ dref  iref_pin rsup  dbench
 * ---------------------------------------------------------------------------
 
 * photodiode: six currents into IN, each changed halfway through the conversion before its own
-iin   pdk   in_pin    pwl(0 0.1u 4900n 0.1u 4910n 4.95u 12900n 4.95u 12910n 10.05u 20900n 10.05u 20910n 19.9u 28900n 19.9u 28910n 20.1u 36900n 20.1u 36910n 39.8u)
+iin   pdk   in_pin    pwl(0 0.1u 5600n 0.1u 5610n 4.95u 13600n 4.95u 13610n 10.05u 21600n 10.05u 21610n 19.9u 29600n 19.9u 29610n 20.1u 37600n 20.1u 37610n 39.8u)
 cpd   in_pin 0  2p
 dpd   in_pin pdk  dbench
 vpdk  pdk   0  1.2
 
 * start held high until the last conversion has begun
-vstart start_src 0  pwl(0 0 850n 0 850.2n {vdd} 44900n {vdd} 44900.2n 0)
+vstart start_src 0  pwl(0 0 850n 0 850.2n {vdd} 45600n {vdd} 45600.2n 0)
 rstart start_src start  50
 vclk   clk_src   0  pulse(0 {vdd} 100n 200p 200p 49.8n 100n)
 rclk   clk_src   clk  50
@@ -54,8 +54,9 @@ xdut vdd 0 in_pin iref_pin clk rst_n start
 .control
 * Start from zero with reset held, because hold capacitors behind open
 * switches leave the operating point without a unique solution. VDDA needs
-* about 600 ns to settle when slow, so the first conversion starts at 900 ns.
-tran 1n 49.20u uic
+* about 600 ns to settle when slow, and the sequencer's warm-up
+* after reset puts the first conversion at 1500 ns.
+tran 1n 49.90u uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -121,6 +121,14 @@ reach after three of them.
    168 at tt. Later conversions start from hold capacitors near their
    operating points.
 
+   The sequencer now runs a warm-up of seven cycles after reset, the
+   input sample and bit 1's bit-cycles 0 to 4 with no decision and no
+   VALID, so that every cell holds a level from a real transfer before
+   the first conversion. MR's residue pair, which first samples in the
+   first conversion, is precharged from the park line through it. A
+   START seen during the warm-up starts the conversion right after it, so
+   the benches' first conversion starts at 1500 ns.
+
 1.10 Conversion of 27.3 uA (conversion_27u3)
    The row is missed at tt after the attempts below (conversion bench,
    first conversion after reset, tt, ideal 174.72).
@@ -148,6 +156,30 @@ reach after three of them.
    of a few nA in one division decides it. This is not counted as an
    attempt at the row.
 
+   On the cell rail, with MR's two pairs and the warm-up of section 1.9,
+   the attempts below followed (conversion bench, tt, first conversion
+   after the warm-up).
+
+   ====  ============================================================  =====
+   No.   Change                                                        Code
+   ====  ============================================================  =====
+   5     MR's residue pair with 8u T-switches and a fine dummy, the    169
+         idle pair precharged from the park line, warm-up after reset
+   6     IREF steered after the track switch opens, diode keeper       170
+         (section 1.12)
+   7     photodiode pair switched off once the residue pair has taken  171
+         over (section 1.13)
+   8     residue pair's gate switches as the divider cells' 4u         175
+         switches, each with a half-size dummy
+   9     attempt 8 with 8u T-switches and 4u dummies, for settling at  171
+         slow (Design review, finding R7-3)
+   ====  ============================================================  =====
+
+   Attempt 8 is the netlist and meets the row at tt, 175 for 174.72. Its residue after the
+   first subtraction, read on the park line, was 0.36 uA low, against
+   0.54 uA with attempt 7, and the residues of the later bits stay within
+   0.15 uA of the ideal (conversion bench, tt).
+
 1.11 Photodiode node far from VE at cycle 0
    The IN park load is a copy of a cell in its coarse phase, a diode
    NMOS fed by a fine unit, so IN settles at that diode's VGS rather
@@ -156,6 +188,39 @@ reach after three of them.
    sign-off run of 25 December 2026). MR's coarse half pulls the 2 pF
    node in, but the gap costs settling time. A park load that ends at
    VE is still to be designed.
+
+1.12 VBN pulled down as IREF was steered
+   In bit-cycles 0 and 3 of bit 1 VDDA fell by up to 160 mV and VREFP
+   rose by 100 mV, in the first conversion and in every later one
+   (conversion bench, tt, with the bias nodes saved). IREF reached DB
+   while the track switch still conducted, so the diode node and VBN fell
+   together by 33 mV before VBN was held. Every J sink lost current, the
+   regulator's set point read VDDA as high and cut the pass device.
+   The drivers now open the track switch at once, join IREF to DB 3 ns
+   later and take it off the diode 6 ns later.
+
+   The diode node then fell to 0.1 V while IREF was away, and when P4
+   sampled its sink gate in bit-cycle 1, with tracking still open for
+   25 ns, VBN fell by 85 mV. Two fine units now feed the diode node while
+   IREF is in the divider, so it stays within 70 mV of VBN, and tracking
+   resumes 3 ns after IREF returns. VDDA then moves by 17 mV in bit 1,
+   against 168 mV before, and VREFP by 68 mV, which is the N2 and N3 fine
+   gates joining it at the start of bit 1 (conversion bench, tt).
+
+1.13 Supply current with two MR pairs
+   With both MR pairs biased through the conversion the supply current
+   was 513 uA at tt, against 480 uA (conversion bench, tt). The 427 uA
+   of the earlier sign-off was low because VDDA collapsed in bit 1
+   (section 1.12). The photodiode pair is now switched off from the cycle
+   after the residue pair takes over until the rounding division, and
+   precharged from the park line from there until it samples again. The
+   supply current is 445 uA at tt (conversion bench, tt). The first cut
+   pulled the coarse gate to VSS through a 0.5u/1u switch, which leaked
+   about 2 nA at fast, 105 C, and drifted the held input by 14 to 22 uA
+   over 7.8 us (hold bench, fast). The coarse is now switched off by a
+   switch in its source, so no off switch touches its held gate, and the
+   fine gate's off switch is a 2u/0.5u PMOS, which turns the fine off with
+   the coarse (Design review, finding R7-4).
 
 2 Divider
 ---------
@@ -370,6 +435,21 @@ reach after three of them.
    gate at tt), not from the switches. Thick-oxide memory devices, or
    gates whose drifts cancel, are needed. The row stays listed.
 
+3.4 MR's two pairs
+   MR's single pair sat 21.5 mV below VE when it sampled a residue, and
+   its 30 to 60 uS of output conductance turned every subtraction into an
+   error of about 1 uA. The residue pair is a divider N cell at the
+   divider's densities, so it sits within 3 mV of VE as it samples, with
+   12.7 uS (subtraction bench, tt). The photodiode pair has 64 uS. It
+   samples at 3.1 mV above VREFP and delivers to P4 at 5.5 mV above, so
+   its share of the first subtraction's split is +355 nA, PR's +137 nA
+   and the residue pair's read +19 nA (subtraction bench, tt). The
+   subtraction bench's error is -0.5 nA at tt, -349 nA at slow and
+   +145 nA at fast with 8u T-switches on the residue pair (subtraction
+   bench at each corner), and the held error of the photodiode sample,
+   read at VREFP, is -226 nA at tt against the 10 nA line, most of it its
+   64 uS times the 3.1 mV between its V* and VREFP.
+
 4 Noise
 -------
 
@@ -431,9 +511,10 @@ reach after three of them.
    replica node and the amplifier's output up from VDD until VDDA passes
    the NMOS threshold. VDDA still takes about 600 ns to settle at slow,
    and MR held 2.28 uA too much when it sampled during the start
-   (subtraction bench, slow). The converter benches hold reset to 750 ns
-   and start the first conversion at 900 ns, and the subtraction and hold
-   benches start their sampling after 600 to 800 ns.
+   (subtraction bench, slow). The converter benches hold reset to 750 ns,
+   and the warm-up after it (section 1.9) puts the first conversion at
+   1500 ns. The subtraction and hold benches start their sampling after
+   600 to 800 ns.
 
 5.3 Drivers lost their supply
    The whole drivers block ran without supply (code 255, VDDA 0.47 V)

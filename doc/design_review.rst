@@ -238,3 +238,51 @@ combinations, the headroom (VDDA 0.924 V at slow, 156 mV across the pass
 device, every composite saturated at VE), VBN units matching to 1.6 %
 sigma, P4's plain CB gate switches, the dummies' drive order, MR's
 matched bus switches and the divider bench's probe at VREFP.
+
+6 Sixth round
+-------------
+
+MR's two pairs, the warm-up after reset and the new order of the IREF
+steering change sections 5 and 6 of the plan. A reviewer who had no
+part in them read the specification, the plan and the changed netlists
+and logic, and checked them by hand. Nothing was simulated in the
+review. Its findings are kept below with what was done about them.
+
+====  ==================================  ========  ====================================  ==============================  ======================
+Ref   Failing case                        Severity  Fix                                   Bench or run                    Ran
+====  ==================================  ========  ====================================  ==============================  ======================
+R7-1  The park line is no replica of      serious   Open. A precharge line of its own, a  conversion                      R7-1-RAN
+      VREFP while a precharged pair                 quarter fine unit on a quarter VBN    (vrefp_cycle0_mv,
+      loads it: 11 to 17 mV below VREFP             unit that only gate switches touch,   vrefp_residue_sample_mv),
+      with the photodiode pair on it,               costs a port on two blocks and 5 uA   transfer
+      51 mV at 27.3 uA in the warm-up,              of the 480 uA
+      0.35 to 0.9 LSB on the next held
+      input
+R7-2  Nothing precharged a pair in idle   serious   Both pairs are precharged whenever    sequencer (testbench), a        sequencer: R7-2-RAN;
+      after a dark conversion or the                the sequencer idles. The divider      conversion after a long idle    a conversion after a
+      warm-up, so a conversion after a              cells' own idle drift stays with      not run                         long idle not run;
+      long idle starts from gates that              finding W1                                                            open for the divider
+      drifted by tens of mV                                                                                               cells
+R7-3  The residue pair's 4u T-switches    serious   Open. 8u T-switches with 4u dummies   subtraction, conversion at      R7-3-RAN
+      are twice one 4u switch, about 5              settle faster, but gave 171 at tt     slow
+      kOhm at slow, leaving 23 % of the             against 175 (Design notes, section
+      fine step unsettled                           1.10, attempt 9)
+R7-4  The photodiode pair's fine turns    minor     Fixed. The off switch of the fine     conversion (vdda_bit1_mv),      R7-4-RAN
+      off 55 to 400 ns after its coarse,            gate is 2u/0.5u, so the fine turns    hold (drift_photodiode_*)
+      pushing up to 50 uA into the park             off with the coarse, and the coarse
+      line                                          is switched off in its source, since
+                                                    a gate switch to VSS leaked 2 nA at
+                                                    fast (Design notes, section 1.13)
+R7-5  The supply current is measured at   minor     The zero-scale conversion's supply    range_ends (idd_zero_ua)        R7-5-RAN
+      27.3 uA, where the photodiode pair            current is printed
+      is off from cycle 11. A dark input
+      keeps it on, about 476 to 479 uA
+====  ==================================  ========  ====================================  ==============================  ======================
+
+The reviewer found sound: the warm-up's seven cycles and its handling
+of START and reset, back-to-back conversions, conversions with no bit
+decided 1 and code 255, the exclusions between the two pairs' enables,
+the 40-bit sequencer vector, the make-before-break order of the IREF
+steering at every corner, the keeper holding the diode node within
+about 3 mV of VBN, and the leakage of the new off, precharge and T
+switches at fast, 105 C.

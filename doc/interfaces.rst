@@ -46,15 +46,29 @@ j    Transfer                Connections                      Sampling
 2    N1 samples P4 - N2      d_n1 d_p4 d_n2                   s_n1
 3    N2, N3 sample SRC - N1  d_n2 d_n3 d_n1, SRC              s_n23
 4    PR samples N3           d_pr d_n3, az (CB clamped)       s_pr
-5    compare MR - PR         c_mr c_pr                        none
+5    compare MR - PR         c_mr or c_ms, c_pr               none
 6    settle                  none                             none
-7    P4 samples MR - PR      c_p4 c_mr c_pr (bit 1 only)      s_p4
-8    MR samples P4           c_mr c_p4 (bit 1 only)           s_mr
+7    P4 samples MR - PR      c_p4, c_mr or c_ms, c_pr         s_p4
+8    MR samples P4           c_ms c_p4                        s_ms
 ===  ======================  ==============================  ==========
 
 The decision flop latches CMPO at the rising edge that ends j = 5. The
-enables of j = 7 and j = 8 come from that flop one cycle later. Every
+enables of j = 7 and j = 8 come from that flop one cycle later, and only
+for a bit decided 1. Every
 cell that is neither sampling nor connected is parked (k_*).
+
+MR has two pairs. The photodiode pair samples IN in cycles 0 and 1 and
+holds the residue until the first bit decided 1. Its residue pair takes
+the residue in j = 8 of that bit and holds it to the end of the
+conversion, and the photodiode pair is then off (o_mr) until the
+rounding division and precharged from the park line (p_mr) from there
+until it samples again.
+
+After reset the sequencer runs a warm-up of seven cycles, cycles 0 and 1
+and bit-cycles 0 to 4 of bit 1, with no decision and no VALID, so that
+every hold capacitor holds a level from a real transfer before the first
+conversion. The residue pair is precharged through it (p_ms). A START
+seen during the warm-up starts the conversion right after it.
 
 3 Sequencer vector
 ------------------
@@ -82,30 +96,35 @@ Bit    Name      High during
 1      s_n23     N2 and N3 sample jointly
 2      s_p4      P4 samples
 3      s_pr      PR samples
-4      s_mr      MR samples from CB (j = 8)
-5      s_mri_c   MR coarse from IN, the whole of cycle 0
-6      s_mri_f   MR fine from IN, the whole of cycle 1
+4      s_ms      MR's residue pair samples from CB (j = 8)
+5      s_mri_c   photodiode pair coarse from IN, the whole of cycle 0
+6      s_mri_f   photodiode pair fine from IN, the whole of cycle 1
 7      d_n1      N1 on DB
 8      d_n2      N2 on DB
 9      d_n3      N3 on DB
 10     d_p4      P4 on DB
 11     d_pr      PR on DB
 12     d_iref    IREF on DB and off the bias
-13     c_mr      MR on CB
-14     c_pr      PR on CB
-15     c_p4      P4 on CB
-16     i_mr      IN on MR (cycles 0 and 1)
-17     az        comparator auto-zero and CB clamp (j = 4)
-18     k_n1      N1 parked
-19     k_n2      N2 parked
-20     k_n3      N3 parked
-21     k_p4      P4 parked
-22     k_pr      PR parked
-23     k_mr      MR parked
-24     k_in      IN park load connected
-25     k_db      DB parked
-26-33  code      CODE[7:0]
-34     valid     VALID
+13     c_mr      photodiode pair on CB
+14     c_ms      residue pair on CB
+15     c_pr      PR on CB
+16     c_p4      P4 on CB
+17     i_mr      IN on the photodiode pair (cycles 0 and 1)
+18     az        comparator auto-zero and CB clamp (j = 4)
+19     k_n1      N1 parked
+20     k_n2      N2 parked
+21     k_n3      N3 parked
+22     k_p4      P4 parked
+23     k_pr      PR parked
+24     k_mr      photodiode pair parked
+25     k_ms      residue pair parked
+26     k_in      IN park load connected
+27     k_db      DB parked
+28     o_mr      photodiode pair off
+29     p_mr      photodiode pair precharged (and in reset)
+30     p_ms      residue pair precharged (reset and warm-up)
+31-38  code      CODE[7:0]
+39     valid     VALID
 =====  ========  ==========================================================
 
 4 Switch drives
@@ -124,17 +143,18 @@ n1_f, n23_f, pr_f                  s_X and phase 2 (fine switch)
 p4_c                               s_p4 and phase 1 (P4's reference and sink-gate switches)
 p4_cd, p4_fd                       s_p4, d_p4 and phase 1 or 2 (P4's gate switches on DB)
 p4_cc, p4_fc                       s_p4, c_p4 and phase 1 or 2 (P4's gate switches on CB)
-mr_c                               s_mri_c and either phase, or s_mr and phase 1 (MR's reference switch)
-mr_ci, mr_fi                       s_mri_c or s_mri_f and either phase (MR's gate switches on IN)
-mr_cc, mr_fc                       s_mr and phase 1 or 2 (MR's gate switches on CB)
+mr_c                               s_mri_c and either phase (photodiode pair's reference switch)
+mr_ci, mr_fi                       s_mri_c or s_mri_f and either phase (its gate switches on IN)
+ms_c, ms_cc, ms_fc                 s_ms and phase 1 or 2 (residue pair's reference and CB switches)
 n1_d n2_d n3_d p4_d pr_d           d_X, closes at once, opens 2 to 5 ns after the enable falls
-mr_cb pr_cb p4_cb mr_in            c_X and i_mr, likewise
-iref_d                             d_iref, likewise
-iref_b                             not d_iref, likewise (make before break on IREF)
+mr_cb ms_cb pr_cb p4_cb mr_in      c_X and i_mr, likewise
 trk                                bias tracks IREF: opens at once when d_iref rises,
-                                   closes 2 to 5 ns after IREF is back on the bias
-n1_k n2_k n3_k p4_k pr_k mr_k      k_X, closes at once, opens at once
-in_k db_k                          k_in, k_db, likewise
+                                   closes 2 to 5 ns after it falls
+iref_d                             d_iref, closes and opens 2 to 5 ns late (after trk opens)
+iref_b                             not d_iref, closes at once, opens about 6 ns late
+                                   (make before break on IREF)
+n1_k n2_k n3_k p4_k pr_k mr_k ms_k k_X, closes at once, opens at once
+in_k db_k mr_o mr_p ms_p           k_in, k_db, o_mr, p_mr, p_ms, likewise
 az                                 az and either phase (opens at the edge that ends j = 4)
 cl                                 az, opens 2 to 5 ns after the enable falls
 =================================  =====================================================
@@ -148,8 +168,9 @@ The subcircuits and their ports, in order, are listed below.
 Subcircuit      Ports
 ==============  ==============================================================================
 bias            IREF DB VDDA VREFP VBN VE iref_d iref_d_n iref_b iref_b_n trk trk_n VDD VSS
-input_memory    IN CB VE VREFP mr_c mr_c_n mr_ci mr_ci_n mr_fi mr_fi_n mr_cc mr_cc_n
-                mr_fc mr_fc_n mr_in mr_in_n mr_cb mr_cb_n mr_k mr_k_n in_k in_k_n VDDA VDD VSS
+input_memory    IN CB VE VREFP mr_c mr_ci mr_fi mr_fi_n mr_in mr_in_n mr_cb mr_cb_n
+                mr_k mr_k_n mr_o mr_o_n mr_p ms_c ms_cc ms_cc_n ms_fc ms_fc_n ms_cb ms_cb_n
+                ms_k ms_k_n ms_p in_k in_k_n VDDA VDD VSS
 divider         DB CB VE VREFP VBN n1_c n1_c_n n1_f n1_f_n n23_c n23_c_n n23_f n23_f_n
                 p4_c p4_c_n p4_cd p4_cd_n p4_fd p4_fd_n p4_cc p4_cc_n p4_fc p4_fc_n
                 pr_c pr_c_n pr_f pr_f_n n1_d n1_d_n n2_d n2_d_n
@@ -157,13 +178,14 @@ divider         DB CB VE VREFP VBN n1_c n1_c_n n1_f n1_f_n n23_c n23_c_n n23_f n
                 n1_k n1_k_n n2_k n2_k_n n3_k n3_k_n p4_k p4_k_n pr_k pr_k_n db_k db_k_n
                 VDDA VDD VSS
 comparator      CB CMPO VREFP VBN az az_n cl cl_n VDDA VDD VSS
-drivers         VDD VSS CLK s_n1 s_n23 s_p4 s_pr s_mr s_mri_c s_mri_f d_n1 d_n2 d_n3 d_p4
-                d_pr d_iref c_mr c_pr c_p4 i_mr az k_n1 k_n2 k_n3 k_p4 k_pr k_mr k_in k_db,
-                then the drive pairs in the order of the bias, input_memory, divider and
-                comparator ports above (iref_d iref_d_n ... db_k db_k_n az az_n cl cl_n)
+drivers         VDD VSS CLK s_n1 s_n23 s_p4 s_pr s_ms s_mri_c s_mri_f d_n1 d_n2 d_n3 d_p4
+                d_pr d_iref c_mr c_ms c_pr c_p4 i_mr az k_n1 k_n2 k_n3 k_p4 k_pr k_mr k_ms
+                k_in k_db o_mr p_mr p_ms, then the drive pairs in the order of the bias,
+                input_memory, divider and comparator ports above (iref_d iref_d_n ...
+                db_k db_k_n az az_n cl cl_n), with every drive pair complete
 ==============  ==============================================================================
 
 The supply ports of the drivers come first. ngspice replaces a node name
 that matches a parameter (every deck defines vdd) when it stands beyond
-the 99th port of a subcircuit, so at the end of the drivers' 105 ports
-VDD was lost.
+the 99th port of a subcircuit, so at the end of the drivers' ports VDD
+was lost.

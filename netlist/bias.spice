@@ -34,6 +34,14 @@ XMd2s md2  dio  VSS  VSS  sg13_lv_nmos w=4u  l=1u   ng=1   $ its lower half
 XSt   dio  VBN  trk  trk_n VDD VSS bias_switch wn=8u wp=8u ng=2        $ several pF of sink gates recover within a coarse half
 XCn   VBN  VSS  cap_cmim w=26u l=26u                         $ 1 pF, holds VBN while IREF is steered
 
+* Diode keeper
+* Two fine units feed the diode while IREF is in the divider, so the diode
+* node stays near VBN and tracking can resume 3 ns after IREF returns. An
+* empty diode node had pulled VBN down by 85 mV as P4 sampled its sink gate.
+XMk1  kp   VREFP VDDA VDDA sg13_lv_pmos w=48u l=1u ng=8   $ fine unit, J
+XMk2  kp   VREFP VDDA VDDA sg13_lv_pmos w=48u l=1u ng=8   $ second unit, the pair stands in for IREF
+XSk   kp   dio  iref_d iref_d_n VDD VSS bias_switch wn=4u wp=4u ng=2  $ as the steering switches
+
 * Set point
 * The sense diode puts vs at VDDA - VSG(J). The replica fine unit copies
 * the sense current at the same VSG and VSD into the N coarse replica, so

@@ -41,20 +41,6 @@ XMn4  q    q_n   VSS  VSS  sg13_lv_nmos w={0.5u*scale} l=0.13u ng=1  $ 30 fF out
 XMp4  q    q_n   VDD  VDD  sg13_lv_pmos w={1u*scale}   l=0.13u ng=1  $ twice the NMOS for equal edges
 .ends drivers_gated3
 
-* Either of two enables, each with its own phase
-.subckt drivers_gated_or en_a phase_a en_b phase_b q q_n VDD VSS
-XMn1  q_n  phase_a ma  VSS sg13_lv_nmos w=1u    l=0.13u ng=1  $ stacked pair at twice the inverter width
-XMn2  ma   en_a    VSS VSS sg13_lv_nmos w=1u    l=0.13u ng=1  $ stacked pair
-XMn3  q_n  phase_b mb  VSS sg13_lv_nmos w=1u    l=0.13u ng=1  $ stacked pair
-XMn4  mb   en_b    VSS VSS sg13_lv_nmos w=1u    l=0.13u ng=1  $ stacked pair
-XMp1  mp   en_a    VDD VDD sg13_lv_pmos w=2u    l=0.13u ng=1  $ stacked PMOS at twice the inverter width
-XMp2  mp   phase_a VDD VDD sg13_lv_pmos w=2u    l=0.13u ng=1  $ stacked PMOS
-XMp3  q_n  en_b    mp  VDD sg13_lv_pmos w=2u    l=0.13u ng=1  $ stacked PMOS
-XMp4  q_n  phase_b mp  VDD sg13_lv_pmos w=2u    l=0.13u ng=1  $ stacked PMOS
-XMn5  q    q_n     VSS VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ 30 fF output
-XMp5  q    q_n     VDD VDD sg13_lv_pmos w=1u    l=0.13u ng=1  $ twice the NMOS for equal edges
-.ends drivers_gated_or
-
 * ---------------------------------------------------------------------------
 * Release-delayed drive
 * ---------------------------------------------------------------------------
@@ -101,12 +87,12 @@ XMp3  phi  s    m    VDD  sg13_lv_pmos w=3u    l=0.13u ng=1  $ stacked PMOS
 * 99th as a parameter when a .param of that name exists, and every deck
 * defines vdd, so VDD must stay among the first 99 ports.
 .subckt drivers VDD VSS CLK
-+ s_n1 s_n23 s_p4 s_pr s_mr s_mri_c s_mri_f
-+ d_n1 d_n2 d_n3 d_p4 d_pr d_iref c_mr c_pr c_p4 i_mr az_e
-+ k_n1 k_n2 k_n3 k_p4 k_pr k_mr k_in k_db
++ s_n1 s_n23 s_p4 s_pr s_ms s_mri_c s_mri_f
++ d_n1 d_n2 d_n3 d_p4 d_pr d_iref c_mr c_ms c_pr c_p4 i_mr az_e
++ k_n1 k_n2 k_n3 k_p4 k_pr k_mr k_ms k_in k_db o_mr p_mr p_ms
 + iref_d iref_d_n iref_b iref_b_n trk trk_n
-+ mr_c mr_c_n mr_ci mr_ci_n mr_fi mr_fi_n mr_cc mr_cc_n mr_fc mr_fc_n
-+ mr_in mr_in_n mr_cb mr_cb_n mr_k mr_k_n in_k in_k_n
++ mr_c mr_c_n mr_ci mr_ci_n mr_fi mr_fi_n mr_in mr_in_n mr_cb mr_cb_n mr_k mr_k_n mr_o mr_o_n mr_p mr_p_n
++ ms_c ms_c_n ms_cc ms_cc_n ms_fc ms_fc_n ms_cb ms_cb_n ms_k ms_k_n ms_p ms_p_n in_k in_k_n
 + n1_c n1_c_n n1_f n1_f_n n23_c n23_c_n n23_f n23_f_n
 + p4_c p4_c_n p4_cd p4_cd_n p4_fd p4_fd_n p4_cc p4_cc_n p4_fc p4_fc_n
 + pr_c pr_c_n pr_f pr_f_n
@@ -148,14 +134,15 @@ Xp4_fd  s_p4   d_p4  phi2   p4_fd    p4_fd_n  VDD VSS drivers_gated3
 Xp4_cc  s_p4   c_p4  phi1   p4_cc    p4_cc_n  VDD VSS drivers_gated3
 Xp4_fc  s_p4   c_p4  phi2   p4_fc    p4_fc_n  VDD VSS drivers_gated3
 
-* MR drives by bus
-* The reference switch closes in either coarse half, the IN pair in both
-* phases of cycles 0 and 1, the CB pair with s_mr in bit-cycle 8.
-Xmr_c   s_mri_c either s_mr phi1 mr_c mr_c_n VDD VSS drivers_gated_or
+* MR drives
+* The photodiode pair samples IN in both phases of cycles 0 and 1, the
+* residue pair samples CB with s_ms in bit-cycle 8.
+Xmr_c   s_mri_c either mr_c   mr_c_n   VDD VSS drivers_gated
 Xmr_ci  s_mri_c either mr_ci  mr_ci_n  VDD VSS drivers_gated
 Xmr_fi  s_mri_f either mr_fi  mr_fi_n  VDD VSS drivers_gated
-Xmr_cc  s_mr   phi1  mr_cc  mr_cc_n  VDD VSS drivers_gated
-Xmr_fc  s_mr   phi2  mr_fc  mr_fc_n  VDD VSS drivers_gated scale=2  $ T-switch and dummies, about 60 fF
+Xms_c   s_ms   phi1  ms_c   ms_c_n   VDD VSS drivers_gated
+Xms_cc  s_ms   phi1  ms_cc  ms_cc_n  VDD VSS drivers_gated
+Xms_fc  s_ms   phi2  ms_fc  ms_fc_n  VDD VSS drivers_gated scale=2  $ T-switch and dummies, about 60 fF
 
 * Connection drives
 Xn1_d   d_n1   n1_d   n1_d_n   VDD VSS drivers_release
@@ -164,20 +151,25 @@ Xn3_d   d_n3   n3_d   n3_d_n   VDD VSS drivers_release
 Xp4_d   d_p4   p4_d   p4_d_n   VDD VSS drivers_release
 Xpr_d   d_pr   pr_d   pr_d_n   VDD VSS drivers_release
 Xmr_cb  c_mr   mr_cb  mr_cb_n  VDD VSS drivers_release
+Xms_cb  c_ms   ms_cb  ms_cb_n  VDD VSS drivers_release
 Xpr_cb  c_pr   pr_cb  pr_cb_n  VDD VSS drivers_release
 Xp4_cb  c_p4   p4_cb  p4_cb_n  VDD VSS drivers_release
 Xmr_in  i_mr   mr_in  mr_in_n  VDD VSS drivers_release
 
 * IREF steering
-* VBN holds on its capacitor while IREF is in the divider. The diode node
-* falls to ground meanwhile and needs about 20 ns to come back once IREF
-* returns, so tracking resumes only after the long release, well inside the
-* coarse half in which P4 or PR copies VBN.
-XMn6  d_iref_n d_iref VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ one release input
+* VBN holds on its capacitor while IREF is in the divider. The track
+* switch opens at once, IREF joins DB 3 ns later and leaves the diode 6 ns
+* later, because IREF reaching DB while the track switch still conducted
+* pulled VBN down by 33 mV. On the way back IREF joins the diode first and
+* leaves DB 3 ns later. The bias keeps the diode node up meanwhile, so
+* tracking resumes 3 ns after IREF returns, early in the coarse half in
+* which P4 copies VBN.
+XMn6  d_iref_n d_iref VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ two release inputs
 XMp6  d_iref_n d_iref VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
-Xiref_d d_iref   iref_d iref_d_n VDD VSS drivers_release
-Xiref_b d_iref_n iref_b iref_b_n VDD VSS drivers_release
-Xtrk    d_iref   trk_n  trk      VDD VSS drivers_release hold=26u discharge=1u  $ 1 pF, about 25 ns
+Xiref_l d_iref_n iref_l_n iref_l VDD VSS drivers_release       $ iref_l rises 3 ns late, falls at once
+Xiref_d iref_l   iref_d iref_d_n VDD VSS drivers_release       $ closes 3 ns late, opens 3 ns late
+Xiref_b d_iref_n iref_b iref_b_n VDD VSS drivers_release hold=13u  $ 250 fF, opens 6 ns late
+Xtrk    d_iref   trk_n  trk      VDD VSS drivers_release
 
 * Park drives
 Xn1_k   k_n1   n1_k   n1_k_n   VDD VSS drivers_buffer
@@ -186,8 +178,14 @@ Xn3_k   k_n3   n3_k   n3_k_n   VDD VSS drivers_buffer
 Xp4_k   k_p4   p4_k   p4_k_n   VDD VSS drivers_buffer
 Xpr_k   k_pr   pr_k   pr_k_n   VDD VSS drivers_buffer
 Xmr_k   k_mr   mr_k   mr_k_n   VDD VSS drivers_buffer
+Xms_k   k_ms   ms_k   ms_k_n   VDD VSS drivers_buffer
 Xin_k   k_in   in_k   in_k_n   VDD VSS drivers_buffer
 Xdb_k   k_db   db_k   db_k_n   VDD VSS drivers_buffer
+
+* MR off and precharge drives
+Xmr_o   o_mr   mr_o   mr_o_n   VDD VSS drivers_buffer
+Xmr_p   p_mr   mr_p   mr_p_n   VDD VSS drivers_buffer
+Xms_p   p_ms   ms_p   ms_p_n   VDD VSS drivers_buffer
 
 * Comparator
 Xaz     az_e   either az     az_n     VDD VSS drivers_gated

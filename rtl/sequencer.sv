@@ -12,7 +12,7 @@ module sequencer (
     output logic       s_n23,
     output logic       s_p4,
     output logic       s_pr,
-    output logic       s_mr,
+    output logic       s_ms,
     output logic       s_mri_c,
     output logic       s_mri_f,
     output logic       d_n1,
@@ -22,6 +22,7 @@ module sequencer (
     output logic       d_pr,
     output logic       d_iref,
     output logic       c_mr,
+    output logic       c_ms,
     output logic       c_pr,
     output logic       c_p4,
     output logic       i_mr,
@@ -32,15 +33,19 @@ module sequencer (
     output logic       k_p4,
     output logic       k_pr,
     output logic       k_mr,
+    output logic       k_ms,
     output logic       k_in,
     output logic       k_db,
+    output logic       o_mr,
+    output logic       p_mr,
+    output logic       p_ms,
 
     output logic [7:0] code,
     output logic       valid
 );
 
     // -----------------------------------------------------------------------
-    // Cycle counter
+    // Slots and steps
     // -----------------------------------------------------------------------
 
     // Slot 0 is the input sampling (steps 0 and 1), slots 1 to 8 are the
@@ -60,12 +65,50 @@ module sequencer (
 
     assign last_cycle = busy && slot == SLOT_ROUNDING && step == 4'd5;
 
+    // -----------------------------------------------------------------------
+    // Warm-up after reset
+    // -----------------------------------------------------------------------
+
+    // Every hold capacitor is empty after reset. The first seven cycles
+    // after it run the input sample and bit 1's division without a
+    // decision, so that every cell holds a level from a real transfer
+    // before the first conversion. A START during the warm-up is kept and
+    // starts the conversion right after it.
+    logic warm_due;
+    logic warming;
+    logic start_held;
+    logic warm_end;
+
+    assign warm_end = busy && warming && slot == SLOT_FIRST && step == 4'd4;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            warm_due   <= 1'b1;
+            warming    <= 1'b0;
+            start_held <= 1'b0;
+        end else begin
+            warm_due <= 1'b0;
+            if (warm_due)
+                warming <= 1'b1;
+            else if (warm_end)
+                warming <= 1'b0;
+            if (warm_end)
+                start_held <= 1'b0;
+            else if ((warm_due || warming) && start)
+                start_held <= 1'b1;
+        end
+    end
+
+    // -----------------------------------------------------------------------
+    // Cycle counter
+    // -----------------------------------------------------------------------
+
     always_comb begin
         busy_next = busy;
         slot_next = slot;
         step_next = step;
-        if (!busy || last_cycle) begin
-            busy_next = start;
+        if (!busy || last_cycle || warm_end) begin
+            busy_next = warm_due || start || start_held;
             slot_next = SLOT_INPUT;
             step_next = 4'd0;
         end else if ((slot == SLOT_INPUT && step == 4'd1) || step == 4'd8) begin
@@ -98,7 +141,7 @@ module sequencer (
     logic decision;
     logic decide;
 
-    assign decide = busy && slot != SLOT_INPUT && step == 4'd5;
+    assign decide = busy && !warming && slot != SLOT_INPUT && step == 4'd5;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
@@ -147,16 +190,18 @@ module sequencer (
     // Switch enables of the next cycle
     // -----------------------------------------------------------------------
 
-    logic in_bits, first_bit, take;
+    logic in_bits, first_bit, take, starting;
     logic j0, j1, j2, j3, j4, j5, j7, j8;
     logic mri_c, mri_f;
-    logic n_s_n1, n_s_n23, n_s_p4, n_s_pr, n_s_mr;
+    logic n_s_n1, n_s_n23, n_s_p4, n_s_pr, n_s_ms;
     logic n_d_n1, n_d_n2, n_d_n3, n_d_p4, n_d_pr, n_d_iref;
-    logic n_c_mr, n_c_pr, n_c_p4, n_i_mr, n_az;
+    logic n_c_mr, n_c_ms, n_c_pr, n_c_p4, n_i_mr, n_az;
+    logic residue, residue_next;
 
     assign in_bits   = busy_next && slot_next != SLOT_INPUT;
     assign first_bit = slot_next == SLOT_FIRST;
-    assign take      = decision;
+    assign take      = decision && !warming;
+    assign starting  = busy_next && slot_next == SLOT_INPUT && step_next == 4'd0;
 
     assign j0 = in_bits && step_next == 4'd0;
     assign j1 = in_bits && step_next == 4'd1;
@@ -167,14 +212,35 @@ module sequencer (
     assign j7 = in_bits && step_next == 4'd7;
     assign j8 = in_bits && step_next == 4'd8;
 
-    assign mri_c = busy_next && slot_next == SLOT_INPUT && step_next == 4'd0;
+    assign mri_c = starting;
     assign mri_f = busy_next && slot_next == SLOT_INPUT && step_next == 4'd1;
+
+    // MR's residue pair takes over with the first residue sample and keeps
+    // the residue to the end of the conversion. From the cycle after, once
+    // its bus switch has opened, the photodiode pair is switched off until
+    // the rounding division, and precharged from there until it samples
+    // again. The residue pair holds its gates when it is not selected.
+    // Both pairs are precharged in reset and whenever the sequencer idles,
+    // so that no held gate drifts far over a long idle, and the residue
+    // pair through the warm-up, because it first samples in the first
+    // conversion.
+    logic n_o_mr;
+
+    assign residue_next = (residue || (j8 && take)) && !starting;
+    assign n_o_mr       = residue && residue_next && busy_next && slot_next != SLOT_ROUNDING;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            residue <= 1'b0;
+        else
+            residue <= residue_next;
+    end
 
     assign n_s_n23  = j0 || j3;
     assign n_s_p4   = j1 || (j7 && take);
     assign n_s_n1   = j2;
     assign n_s_pr   = j4;
-    assign n_s_mr   = j8 && take;
+    assign n_s_ms   = j8 && take;
 
     assign n_d_iref = (j0 || j3) && first_bit;
     assign n_d_pr   = ((j0 || j3) && !first_bit) || j4;
@@ -183,7 +249,8 @@ module sequencer (
     assign n_d_n3   = j0 || j1 || j3 || j4;
     assign n_d_p4   = j1 || j2;
 
-    assign n_c_mr   = j5 || ((j7 || j8) && take);
+    assign n_c_mr   = !residue_next && (j5 || (j7 && take));
+    assign n_c_ms   = residue_next && (j5 || ((j7 || j8) && take));
     assign n_c_pr   = j5 || (j7 && take);
     assign n_c_p4   = (j7 || j8) && take;
     assign n_i_mr   = mri_c || mri_f;
@@ -191,16 +258,18 @@ module sequencer (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            {s_n1, s_n23, s_p4, s_pr, s_mr, s_mri_c, s_mri_f} <= '0;
+            {s_n1, s_n23, s_p4, s_pr, s_ms, s_mri_c, s_mri_f} <= '0;
             {d_n1, d_n2, d_n3, d_p4, d_pr, d_iref}            <= '0;
-            {c_mr, c_pr, c_p4, i_mr, az}                      <= '0;
-            {k_n1, k_n2, k_n3, k_p4, k_pr, k_mr, k_in, k_db}  <= '1;
+            {c_mr, c_ms, c_pr, c_p4, i_mr, az}                <= '0;
+            {k_n1, k_n2, k_n3, k_p4, k_pr, k_mr, k_ms, k_in, k_db} <= '1;
+            o_mr                                              <= 1'b0;
+            {p_mr, p_ms}                                      <= '1;
         end else begin
             s_n1    <= n_s_n1;
             s_n23   <= n_s_n23;
             s_p4    <= n_s_p4;
             s_pr    <= n_s_pr;
-            s_mr    <= n_s_mr;
+            s_ms    <= n_s_ms;
             s_mri_c <= mri_c;
             s_mri_f <= mri_f;
 
@@ -212,6 +281,7 @@ module sequencer (
             d_iref  <= n_d_iref;
 
             c_mr    <= n_c_mr;
+            c_ms    <= n_c_ms;
             c_pr    <= n_c_pr;
             c_p4    <= n_c_p4;
             i_mr    <= n_i_mr;
@@ -223,9 +293,14 @@ module sequencer (
             k_n3    <= !(n_s_n23 || n_d_n3);
             k_p4    <= !(n_s_p4 || n_d_p4 || n_c_p4);
             k_pr    <= !(n_s_pr || n_d_pr || n_c_pr);
-            k_mr    <= !(n_s_mr || n_c_mr || n_i_mr);
+            k_mr    <= !(n_c_mr || n_i_mr);
+            k_ms    <= !(n_s_ms || n_c_ms);
             k_in    <= !n_i_mr;
             k_db    <= !(n_d_n1 || n_d_n2 || n_d_n3 || n_d_p4 || n_d_pr || n_d_iref);
+
+            o_mr    <= n_o_mr;
+            p_mr    <= (residue && residue_next && !n_o_mr) || !busy_next;
+            p_ms    <= warm_due || (warming && !warm_end) || !busy_next;
         end
     end
 

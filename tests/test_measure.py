@@ -97,6 +97,15 @@ def test_valid_gap_in_cycles(tmp_path):
     assert result["valid_gap_cycles"] == pytest.approx(80.0)
     assert result["full_error_lsb"] == pytest.approx(0.28, abs=1e-9)
     assert result["in_ve_mv"] == pytest.approx(50.0)
+    assert result["idd_zero_ua"] == pytest.approx(300.0, rel=1e-3)
+
+
+def test_overrange_codes_in_order(tmp_path):
+    path = make_table(tmp_path / "t.txt", [strobe_at(82), strobe_at(162)], [255, 63])
+    result = measure.figures("overrange", measure.read_table(path), VDD, [45e-6, 10.05e-6])
+    assert result["overrange_code"] == 255
+    assert result["next_code"] == 63
+    assert result["next_error_lsb"] == pytest.approx(63 - 64.32, abs=1e-9)
 
 
 def test_supply_step_shift_sign(tmp_path):
@@ -110,9 +119,13 @@ def test_supply_step_shift_sign(tmp_path):
 # Rails
 # ---------------------------------------------------------------------------
 
-def conversion_rails(vdda, vrefp):
+def conversion_rails(vdda, vrefp, currents=None):
     """Quiet drives and the rails given; the conversion of strobe_at(82) starts at 200 ns."""
-    return {"drives": gated_drives(0), "extra": {"vdda": vdda, "vrefp": vrefp}}
+    extra = {"vdda": vdda, "vrefp": vrefp, "cmpo": lambda t: 0.0, "mr_photodiode_ids": lambda t: 0.0,
+             "mr_residue_ids": lambda t: 0.0, "pr_parked_ids": lambda t: 0.0, "ve": lambda t: 0.35,
+             "mr": lambda t: 0.35, "ms": lambda t: 0.35, "pr": lambda t: 0.35}
+    extra.update(currents or {})
+    return {"drives": gated_drives(0), "extra": extra}
 
 
 def window(moment, start, end):
@@ -162,6 +175,147 @@ def test_conversion_without_rails(tmp_path):
     path = make_table(tmp_path / "t.txt", [strobe_at(82)], [175], drives=gated_drives(0))
     with pytest.raises(measure.MeasureError):
         measure.figures("conversion", measure.read_table(path), VDD, [27.3e-6])
+
+
+# ---------------------------------------------------------------------------
+# Residue after each bit
+# ---------------------------------------------------------------------------
+
+# 27.3 uA decides 1 0 1 0 1 1 1 0 and rounds up (code 175); MR holds each
+# residue with a known error, and PR each half
+INPUT = 27.3e-6
+BITS_27U3 = [1, 0, 1, 0, 1, 1, 1, 0, 1]
+
+
+def cycle_start(cycle):
+    return CYCLE_0 + cycle * PERIOD
+
+
+def residue_currents(residue_offset, half_offset, first_pair_offset=0.0, decided=BITS_27U3):
+    """Parked currents over bit-cycle 4 (MR) and bit-cycle 6 (PR) of every bit, MR on
+    the photodiode pair until the first bit decided 1 and on the residue pair after."""
+    ideal = [INPUT]
+    for bit, value in enumerate(BITS_27U3[:8], start=1):
+        ideal.append(ideal[-1] - (40e-6 / 2 ** bit if value else 0.0))
+    first_one = decided.index(1) + 1
+
+    def residue_bit(moment):
+        for bit in range(1, 10):
+            if window(moment, cycle_start(measure.bit_cycle(bit, 4)), cycle_start(measure.bit_cycle(bit, 5))):
+                return bit
+        return None
+
+    def half_bit(moment):
+        for bit in range(1, 10):
+            cycle = measure.bit_cycle(bit, 6) if bit < 9 else 80
+            if window(moment, cycle_start(cycle), cycle_start(cycle + 1)):
+                return bit
+        return None
+
+    def photodiode(moment):
+        bit = residue_bit(moment)
+        return ideal[0] + first_pair_offset if bit and bit <= first_one else 27.3e-6
+
+    def residue_pair(moment):
+        bit = residue_bit(moment)
+        return ideal[bit - 1] + residue_offset if bit and bit > first_one else 0.0
+
+    def half(moment):
+        bit = half_bit(moment)
+        return 40e-6 / 2 ** bit + half_offset if bit else 0.0
+
+    def cmpo(moment):
+        for bit, value in enumerate(decided, start=1):
+            cycle = measure.bit_cycle(bit, 5)
+            if window(moment, cycle_start(cycle) + 0.5 * PERIOD, cycle_start(cycle + 1)):
+                return VDD * value
+        return 0.0
+
+    # unsigned channel currents, with the park line above MR's nodes and below PR's
+    return {"mr_photodiode_ids": lambda t: abs(photodiode(t)), "mr_residue_ids": lambda t: abs(residue_pair(t)),
+            "pr_parked_ids": lambda t: abs(half(t)), "cmpo": cmpo,
+            "ve": lambda t: 0.35, "mr": lambda t: 0.35 - (1e-3 if photodiode(t) >= 0 else -1e-3),
+            "ms": lambda t: 0.35 - (1e-3 if residue_pair(t) >= 0 else -1e-3),
+            "pr": lambda t: 0.35 + (1e-3 if half(t) >= 0 else -1e-3)}
+
+
+def test_residue_errors_known(tmp_path):
+    currents = residue_currents(-40e-9, 12e-9, first_pair_offset=25e-9)
+    path = make_table(tmp_path / "t.txt", [strobe_at(82)], [175],
+                      **conversion_rails(lambda t: 0.78, lambda t: 0.35, currents))
+    result = measure.figures("conversion", measure.read_table(path), VDD, [INPUT])
+    assert result["code_truncated"] == 0b10101110
+    assert result["rounding_bit"] == 1
+    assert result["residue_error_bit0_na"] == pytest.approx(25.0, abs=1e-3)
+    for bit in range(1, 9):
+        assert result[f"residue_error_bit{bit}_na"] == pytest.approx(-40.0, abs=1e-3)
+    for bit in range(1, 10):
+        assert result[f"half_error_bit{bit}_na"] == pytest.approx(12.0, abs=1e-3)
+
+
+def test_residue_sign_from_the_switch_voltage(tmp_path):
+    # a residue pair that sources 30 nA into the park line reads as -30 nA
+    currents = residue_currents(0.0, 0.0)
+    ideal_bit8 = 0.1125e-6  # 27.3 - 20 - 5 - 1.25 - 0.625 - 0.3125
+    base = currents["mr_residue_ids"]
+    window_8 = (cycle_start(measure.bit_cycle(9, 4)), cycle_start(measure.bit_cycle(9, 5)))
+    currents["mr_residue_ids"] = lambda t: 30e-9 if window(t, *window_8) else base(t)
+    currents["ms"] = lambda t: 0.36 if window(t, *window_8) else 0.349
+    path = make_table(tmp_path / "t.txt", [strobe_at(82)], [175],
+                      **conversion_rails(lambda t: 0.78, lambda t: 0.35, currents))
+    result = measure.figures("conversion", measure.read_table(path), VDD, [INPUT])
+    assert result["residue_error_bit8_na"] == pytest.approx(-30.0 - ideal_bit8 * 1e9, abs=1e-3)
+
+
+def test_residue_errors_follow_the_decisions(tmp_path):
+    # a decision read as 0 where the circuit subtracted leaves a residue error of a whole half
+    wrong = list(BITS_27U3)
+    wrong[2] = 0
+    currents = residue_currents(0.0, 0.0, decided=wrong)
+    path = make_table(tmp_path / "t.txt", [strobe_at(82)], [175],
+                      **conversion_rails(lambda t: 0.78, lambda t: 0.35, currents))
+    result = measure.figures("conversion", measure.read_table(path), VDD, [INPUT])
+    assert result["residue_error_bit2_na"] == pytest.approx(0.0, abs=1e-3)
+    assert result["residue_error_bit3_na"] == pytest.approx(-5000.0, abs=1e-3)
+
+
+def test_vrefp_excursions_either_sign(tmp_path):
+    first_sample = CYCLE_0 + 10 * PERIOD
+
+    def s_ms(moment):
+        return VDD if window(moment, first_sample + 0.5e-9, first_sample + PERIOD) else 0.0
+
+    for bump_0, bump_residue in ((-4e-3, 2.5e-3), (3e-3, -6e-3)):
+        def vrefp(moment, bump_0=bump_0, bump_residue=bump_residue):
+            if window(moment, CYCLE_0 + 10e-9, CYCLE_0 + 30e-9):
+                return 0.35 + bump_0
+            if window(moment, CYCLE_0 + 20 * PERIOD, CYCLE_0 + 20.5 * PERIOD):
+                return 0.35 + 0.02
+            if window(moment, first_sample + 5e-9, first_sample + 20e-9):
+                return 0.35 + bump_residue
+            return 0.35
+
+        rails = conversion_rails(lambda t: 0.78, vrefp)
+        rails["drives"]["s_ms"] = s_ms
+        path = make_table(tmp_path / "t.txt", [strobe_at(82)], [175], **rails)
+        result = measure.figures("conversion", measure.read_table(path), VDD, [INPUT])
+        assert result["vrefp_cycle0_mv"] == pytest.approx(bump_0 * 1e3, abs=1e-6)
+        assert result["vrefp_residue_sample_mv"] == pytest.approx(bump_residue * 1e3, abs=1e-6)
+
+
+def test_no_residue_sample_without_subtraction(tmp_path):
+    path = make_table(tmp_path / "t.txt", [strobe_at(82)], [0],
+                      **conversion_rails(lambda t: 0.78, lambda t: 0.35))
+    result = measure.figures("conversion", measure.read_table(path), VDD, [0.0])
+    assert "vrefp_residue_sample_mv" not in result
+
+
+def test_conversion_without_currents(tmp_path):
+    rails = conversion_rails(lambda t: 0.78, lambda t: 0.35)
+    del rails["extra"]["pr_parked_ids"]
+    path = make_table(tmp_path / "t.txt", [strobe_at(82)], [175], **rails)
+    with pytest.raises(measure.MeasureError):
+        measure.figures("conversion", measure.read_table(path), VDD, [INPUT])
 
 
 STEP_AT = 100e-9 + 121 * PERIOD
@@ -252,8 +406,8 @@ def gated_drives(glitch, late_open=0.0, name="n1_c", enable_name="s_n1"):
 
     quiet = lambda moment: 0.0  # noqa: E731
     drives = {name: drive, enable_name: enable}
-    for other in ("n1_c", "n23_c", "p4_c", "p4_cd", "p4_cc", "pr_c", "mr_c", "mr_ci", "mr_cc", "az",
-                  "s_n1", "s_n23", "s_p4", "s_pr", "s_mr", "s_mri_c", "az_e"):
+    for other in ("n1_c", "n23_c", "p4_c", "p4_cd", "p4_cc", "pr_c", "mr_c", "mr_ci", "ms_c", "ms_cc", "az",
+                  "s_n1", "s_n23", "s_p4", "s_pr", "s_ms", "s_mri_c", "az_e"):
         drives.setdefault(other, quiet)
     return drives
 
@@ -269,7 +423,7 @@ def test_reclose_found(tmp_path):
 
 
 def test_reclose_found_on_bus_drives(tmp_path):
-    for name, enable in (("mr_cc", "s_mr"), ("p4_cd", "s_p4")):
+    for name, enable in (("ms_cc", "s_ms"), ("p4_cd", "s_p4")):
         path = make_table(tmp_path / "t.txt", [strobe_at(82)], [0],
                           drives=gated_drives(2e-9, name=name, enable_name=enable))
         assert measure.reclose(measure.read_table(path), VDD) == pytest.approx(3e-9, abs=1.1e-9)

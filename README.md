@@ -8,13 +8,16 @@ fine) memory cells halves a 40 uA reference once per bit, its three
 copying phases per division cancelling the mismatch of the two cells
 that share the current. A current comparator decides whether each half
 is subtracted from the residue held in the input memory, and a ninth
-division to half an LSB rounds the code. The memory cells run from their
-own rail VDDA, which the bias block regulates to the top of a replica
-stack, so that N and P cells end their coarse halves at the same virtual
-earth VE at every corner. The analog blocks are hand-written SPICE on the
-kit's sg13_lv MOS devices, thin-oxide MOS decoupling and cap_cmim
-capacitors. The sequencer is synthesisable SystemVerilog, run inside
-ngspice through d_cosim and Verilator.
+division to half an LSB rounds the code. The input memory has two
+coarse-and-fine pairs, a 50 uA pair that samples the photodiode and a
+pair at the divider's densities that holds every later residue. The
+memory cells run from their own rail VDDA, which the bias block
+regulates to the top of a replica stack, so that N and P cells end their
+coarse halves at the same virtual earth VE at every corner. The analog
+blocks are hand-written SPICE on the kit's sg13_lv MOS devices,
+thin-oxide MOS decoupling and cap_cmim capacitors. The sequencer is
+synthesisable SystemVerilog, run inside ngspice through d_cosim and
+Verilator.
 
 ## 1 Block diagram
 
@@ -28,9 +31,11 @@ output stages and the sequencer run from VDD.
       |                                                              |
 +-----+------+  VDDA, VREFP, VBN, VE                          +------+-------+
 |    bias    |----------------------------------------------->| input_memory |
-| VDDA rail  |                                                |  MR, S2I N   |
-+-----+------+                                                |              |
-      | IREF in bit 1                                         +------+-------+
+| VDDA rail  |                                                | MR, S2I N:   |
++-----+------+                                                | photodiode   |
+      | IREF in bit 1                                         | and residue  |
+      |                                                       | pairs        |
+      |                                                       +------+-------+
       v                                                              |
 DB ===+======+======+======+=======+===========                      |
              |      |      |       |                                 |
