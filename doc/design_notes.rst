@@ -222,6 +222,20 @@ reach after three of them.
    fine gate's off switch is a 2u/0.5u PMOS, which turns the fine off with
    the coarse (Design review, finding R7-4).
 
+1.14 Comparator bus off VE at the decision
+   The bus sat 3.7 to 4.1 mV off VREFP at the decision (comparator bench,
+   earlier sign-off), against the 0.75 mV line, which is 240 nA at the
+   photodiode pair's 64 uS. The clamp replica stands a millivolt or more
+   off VREFP by mismatch and its switch kicks the bus as it opens. The
+   clamp now runs in two phases. The replica pulls the bus in from a rail
+   early in bit-cycle 4 through a 4u switch, then a switch to VREFP itself
+   takes over, from 4 ns after the auto-zero's first half, so that PR's
+   reference switch is open before the bus's charge reaches VREFP. The
+   line switch has half-size dummies, the replica bus carries copies of
+   both switches, and the difference stage is four times larger for
+   matching. The bus is then within 0.06 mV of VE at the decision with
+   either MR pair (comparator bench at tt, slow and fast, nominal devices).
+
 2 Divider
 ---------
 

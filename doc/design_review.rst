@@ -135,7 +135,8 @@ The second round of the architecture's review replaced the held VREFP
 with the regulated cell rail VDDA. Its findings are kept below with the
 design as built on the rail. The last column gives what the runs named
 in it measured on the schematic netlists, where sign-off means the
-sign-off run of the commit that started the hold bench from zero.
+sign-off run of the commit that started the hold bench from zero. Rows
+updated with MR's two pairs name their own runs.
 
 ====  ==================================  ========  ====================================  ==============================  ======================
 Ref   Failing case                        Severity  Fix                                   Bench or run                    Ran
@@ -148,10 +149,10 @@ V1    A held VREFP leaves VDD in the      serious   Cells, VREFP and the park li
 V2    A VE that follows VDD leaves the    serious   VDDA set by a replica stack (a fine   divider (excursion_*_mv,        -3.3 to +19.3 mV at tt
       N cells about 190 mV from it at               unit on an N coarse replica at J), so vstar_*_mv)                     (divider), open
       slow or fast                                  both cell types sit at VE
-V3    One coarse NMOS cannot sit at VE    serious   Not built yet. MR's two pairs come    subtraction (MR excursion on    MR -0.6 mV on IN,
-      at two currents (MR at 70 and 30              with the next issue of the project's  IN and CB)                      -21.5 mV on CB at tt
-      uA)                                           plan                                                                  (sign-off,
-                                                                                                                          subtraction); open
+V3    One coarse NMOS cannot sit at VE    serious   MR's two pairs, the residue pair at   subtraction                     -0.3 mV on IN, -3.0 mV
+      at two currents (MR at 70 and 30              the divider's densities               (photodiode_excursion_mv,       on CB at tt
+      uA)                                                                                 residue_excursion_mv,           (subtraction bench,
+                                                                                          v_star_*)                       tt)
 V4    Steering IREF starves the bias      serious   VBN, the master mirror gate, holds    conversion (vdda_bit1_mv,       VDDA 264 mV, VREFP 383
                                                     on its capacitor while IREF is        vrefp_bit1_mv)                  mV in bit 1 of the
                                                     steered, and every bias current of                                    first conversion at tt
@@ -160,14 +161,15 @@ V4    Steering IREF starves the bias      serious   VBN, the master mirror gate,
 V5    MR's photodiode pedestal is never   serious   Half-size dummies on MR's fine gate   subtraction (held_mr_ua)        MR holds 27.086 uA for
       paired                                        switches. The pedestal row comes                                      27.3 at tt (sign-off,
                                                     with MR's two pairs                                                   subtraction); open
-V6    Restarting an MR pair kicks VREFP   serious   Not built yet (MR's pairs). The       divider (bench writes), first   first conversion
-                                                    divider's fine gates charge VREFP     conversion (pending)            listed
-                                                    from the operating point, and the
-                                                    first conversion is listed
-V7    The comparator bus budget breaks    serious   Clamp replica of four fine units on   comparator (bus_ve_mv)          3.8, 3.7 and 4.1 mV at
-      two rows                                      VDDA, so CB is clamped to VE                                          tt, slow and fast
-                                                                                                                          (sign-off,
-                                                                                                                          comparator); open
+V6    Restarting an MR pair kicks VREFP   serious   The photodiode pair is precharged     conversion (vrefp_cycle0_mv,    -11.4 and -14.0 mV at
+                                                    from the park line from the rounding  vrefp_residue_sample_mv)        tt (conversion bench,
+                                                    division on and in idle, the residue                                  tt); open with R7-1
+                                                    pair in the warm-up and in idle
+                                                    (finding R7-1 keeps the level open)
+V7    The comparator bus budget breaks    serious   The clamp replica pulls the bus in,   comparator (bus_ve_mv with      0.007, -0.057 and
+      two rows                                      then a switch to VREFP with           each MR pair)                   0.040 mV at tt, slow
+                                                    half-size dummies sets it (Design                                     and fast (comparator
+                                                    notes, section 1.14)                                                  bench, each corner)
 V8    Gate tunnelling outruns the hold    serious   PMOS hold capacitors on VDDA, NMOS    hold (drift_na, pr_drift_na)    MR 33.1 nA, PR 10.1 nA
       budgets                                       memories 1 um long with a 2 um lower                                  at tt (sign-off, hold
                                                     half. PR's drift is a project row                                     from zero); open
@@ -194,13 +196,13 @@ bench that will show them.
 ====  ==================================  ========  ====================================  ==============================  ======================
 Ref   Failing case                        Severity  Fix                                   Bench or run                    Ran
 ====  ==================================  ========  ====================================  ==============================  ======================
-W1    The first conversion after reset    serious   Open. Keep the reference and sink-    conversion (first conversion    conversion at tt: VDDA
-      starts from empty hold capacitors.            gate switches closed with the nodes   at slow and fast), divider      moves 264 mV and VREFP
-      At slow N2 and N3 pull VREFP to               parked while the sequencer is idle,   with the writes removed         383 mV in bit 1 of the
-      0.76 V and their fine PMOS ends               for 0.8 us at slow, and drop the                                      first conversion
-      off. The divider bench's eight                bench's writes                                                        (sign-off); the
-      writes hide it                                                                                                      divider without its
-                                                                                                                          writes not run; open
+W1    The first conversion after reset    serious   Fixed for the first conversion. A     conversion (vdda_bit1_mv,       VDDA 17 mV, VREFP 68
+      starts from empty hold capacitors.            warm-up of seven cycles after reset   vrefp_bit1_mv)                  mV in bit 1 at tt,
+      At slow N2 and N3 pull VREFP to               writes every cell (Design notes,                                      against 264 and 383 mV
+      0.76 V and their fine PMOS ends               section 1.9), and VBN now holds                                       (conversion bench, tt)
+      off. The divider bench's eight                while IREF is steered (section
+      writes hide it                                1.12). The divider cells' drift over
+                                                    a long idle is open
 W2    Only bits 1 and 2 are levelled.     serious   Open. Extend the divider bench to     divider (all nine divisions)    not run
       From bit 3 on the P cells sit 24              all nine divisions and choose the
       to 48 mV above VE and the N cells             densities for the least summed
@@ -212,10 +214,12 @@ W3    Every dummy holds VDD on its gate   serious   Open. Drop the coarse and si
       dummy at fast, 40 to 60 % of PR's             injection with a small capacitor                                      tt, slow and fast
       drift                                         from the complementary drive                                          (sign-off); the fix
                                                                                                                           not tried yet; open
-W4    MR is one pair, 28u/1u with 30 to   serious   Open. MR's residue pair at divider    subtraction, comparator with    subtraction: -1219 nA
-      43 uS, about 48 nA of error at the            density comes with MR's two pairs     MR attached                     at tt, -911 nA at
-      comparator and about 126 nA a                 (mr_residue_pair in the pending                                       slow, -1783 nA at fast
-      subtraction in late bits                      list)                                                                 (sign-off); open
+W4    MR is one pair, 28u/1u with 30 to   serious   Fixed. MR's residue pair at the       subtraction, conversion         subtraction -0.5 nA at
+      43 uS, about 48 nA of error at the            divider's densities, 12.7 uS, takes                                   tt with 8u switches
+      comparator and about 126 nA a                 every residue (Design notes, section                                  (subtraction bench);
+      subtraction in late bits                      3.4)                                                                  conversion 175 at tt
+                                                                                                                          (sign-off run of
+                                                                                                                          commit 149c071)
 W5    3 pF fine capacitors leave 1.8 to   serious   Open. A longer fine half or a 1.5 pF  loops (fine unity gain),        not run
       3.2 % of the fine step unsettled              fine capacitor, with W2 shrinking     divider
       at the end of the 47 ns half,                 the step
@@ -251,32 +255,36 @@ review. Its findings are kept below with what was done about them.
 ====  ==================================  ========  ====================================  ==============================  ======================
 Ref   Failing case                        Severity  Fix                                   Bench or run                    Ran
 ====  ==================================  ========  ====================================  ==============================  ======================
-R7-1  The park line is no replica of      serious   Open. A precharge line of its own, a  conversion                      R7-1-RAN
-      VREFP while a precharged pair                 quarter fine unit on a quarter VBN    (vrefp_cycle0_mv,
-      loads it: 11 to 17 mV below VREFP             unit that only gate switches touch,   vrefp_residue_sample_mv),
-      with the photodiode pair on it,               costs a port on two blocks and 5 uA   transfer
-      51 mV at 27.3 uA in the warm-up,              of the 480 uA
-      0.35 to 0.9 LSB on the next held
-      input
-R7-2  Nothing precharged a pair in idle   serious   Both pairs are precharged whenever    sequencer (testbench), a        sequencer: R7-2-RAN;
-      after a dark conversion or the                the sequencer idles. The divider      conversion after a long idle    a conversion after a
-      warm-up, so a conversion after a              cells' own idle drift stays with      not run                         long idle not run;
-      long idle starts from gates that              finding W1                                                            open for the divider
-      drifted by tens of mV                                                                                               cells
-R7-3  The residue pair's 4u T-switches    serious   Open. 8u T-switches with 4u dummies   subtraction, conversion at      R7-3-RAN
-      are twice one 4u switch, about 5              settle faster, but gave 171 at tt     slow
-      kOhm at slow, leaving 23 % of the             against 175 (Design notes, section
-      fine step unsettled                           1.10, attempt 9)
-R7-4  The photodiode pair's fine turns    minor     Fixed. The off switch of the fine     conversion (vdda_bit1_mv),      R7-4-RAN
-      off 55 to 400 ns after its coarse,            gate is 2u/0.5u, so the fine turns    hold (drift_photodiode_*)
-      pushing up to 50 uA into the park             off with the coarse, and the coarse
-      line                                          is switched off in its source, since
-                                                    a gate switch to VSS leaked 2 nA at
-                                                    fast (Design notes, section 1.13)
-R7-5  The supply current is measured at   minor     The zero-scale conversion's supply    range_ends (idd_zero_ua)        R7-5-RAN
-      27.3 uA, where the photodiode pair            current is printed
-      is off from cycle 11. A dark input
-      keeps it on, about 476 to 479 uA
+R7-1  The park line is no replica of      serious   Open. A precharge line of its own, a  conversion (vrefp_cycle0_mv,    VREFP -11.4 mV at
+      VREFP while a precharged pair                 quarter fine unit on a quarter VBN    vrefp_residue_sample_mv),       cycle 0, -14.0 mV at
+      loads it: 11 to 17 mV below VREFP             unit that only gate switches touch,   transfer                        the first residue
+      with the photodiode pair on it, 51            costs a port on two blocks and 5 uA                                   sample (conversion
+      mV at 27.3 uA in the warm-up, 0.35            of the 480 uA                                                         bench, tt); open
+      to 0.9 LSB on the next held input
+R7-2  Nothing precharged a pair in idle   serious   Both pairs are precharged whenever    sequencer (testbench); a        sequencer testbench: 0
+      after a dark conversion or the                the sequencer idles. The divider      conversion after a long idle    failures; a conversion
+      warm-up, so a conversion after a              cells' own idle drift stays with      not run                         after a long idle not
+      long idle starts from gates that              finding W1                                                            run; open for the
+      drifted by tens of mV                                                                                               divider cells
+R7-3  The residue pair's 4u T-switches    serious   Open. 8u T-switches with 4u dummies   subtraction, conversion at      171 at tt with 8u
+      are twice one 4u switch, about 5              settle faster, but gave 171 at tt     slow                            switches; subtraction
+      kOhm at slow, leaving 23 % of the             against 175 (Design notes, section                                    -266 nA (4u) and -295
+      fine step unsettled                           1.10, attempt 9)                                                      nA (8u) at slow
+                                                                                                                          (subtraction bench);
+                                                                                                                          open
+R7-4  The photodiode pair's fine turns    minor     Fixed. The off switch of the fine     conversion (vdda_bit1_mv),      VDDA 17 mV in bit 1
+      off 55 to 400 ns after its coarse,            gate is 2u/0.5u, so the fine turns    hold (drift_photodiode_*)       (conversion bench,
+      pushing up to 50 uA into the park             off with the coarse, and the coarse                                   tt); photodiode pair
+      line                                          is switched off in its source, since                                  0.86 to 1.0 uA over
+                                                    a gate switch to VSS leaked 2 nA at                                   7.8 us at fast with
+                                                    fast (Design notes, section 1.13)                                     the source switch, 14
+                                                                                                                          to 22 uA with the gate
+                                                                                                                          switch (hold bench,
+                                                                                                                          fast)
+R7-5  The supply current is measured at   minor     The zero-scale conversion's supply    range_ends (idd_zero_ua)        471.8 uA at tt, 434.4
+      27.3 uA, where the photodiode pair            current is printed, 8 uA inside the                                   at slow, 495.1 at fast
+      is off from cycle 11. A dark input            row at tt and 15 uA over it at fast,                                  (sign-off run of
+      keeps it on, about 476 to 479 uA              where the row does not apply                                          commit 149c071)
 ====  ==================================  ========  ====================================  ==============================  ======================
 
 The reviewer found sound: the warm-up's seven cycles and its handling

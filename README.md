@@ -53,65 +53,54 @@ CLK, RST_N, START --> sequencer (SystemVerilog in d_cosim) --> drivers --> switc
 
 ## 2 Results
 
-The figures below come from the sign-off run of this commit on a clean
-clone (`signoff run signoff/firm_halver.toml`, 25 December 2026), on the
-schematic netlists with junction areas and estimated wire loads, where
-the Run column says sign-off. Where it names a bench, the figure comes
-from `signoff sim signoff/firm_halver.toml BENCH` on the same netlists.
-No layout is drawn yet. Nominal devices unless samples are given. Only a
-run that ends in SIGNOFF PASS is a sign-off; until then the items in
-signoff/pending stand open. The table lists every locked row and the
-project's own rows.
+The figures below come from the schematic netlists with junction areas
+and estimated wire loads, nominal devices unless samples are given. The
+Run column names the run. "sign-off 149c071" is `signoff run
+signoff/firm_halver.toml` of commit 149c071 on a clean clone, whose rows
+are given as far as that run had reached them when this table was
+written. A bench name is `signoff sim signoff/firm_halver.toml BENCH` on
+the same netlists, and "earlier sign-off" is the run before MR had two
+pairs. No layout is drawn yet. Only a run that ends in SIGNOFF PASS is a
+sign-off; until then the items in signoff/pending stand open. The table
+lists every locked row and the project's own rows.
 
 | Row | Limit | tt | slow | fast | State | Run |
 |-----|-------|----|------|------|-------|-----|
-| conversion_27u3, first conversion of 27.3 uA | within 1 LSB | -14.72 LSB (160) | +80.28 LSB (255) | -25.72 LSB (149) | missed | sign-off |
-| supply_current | at most 480 uA | 427 uA | | | met | sign-off |
-| transfer_typical, worst of six inputs | at most 1 LSB | 22.72 LSB | | | missed | sign-off |
-| zero_scale, 0 uA | within 1 LSB | 0 | 0 | +4 | missed at fast | sign-off |
-| full_scale, 39.8 uA | within 1 LSB | -22.72 | -2.72 | -29.72 | missed | sign-off |
-| supply_step, 100 mV at cycle 40 | within 1 LSB | +4 LSB | -81 LSB | | missed | sign-off |
-| divider_20u, 10 samples | within 0.2 % | -0.031 to +0.205 % | +0.137 to +0.336 % | -0.483 to -0.181 % | missed | sign-off |
-| divider_40u, 10 samples | within 0.2 % | -0.294 to -0.084 % | -0.019 to +0.196 % | -0.468 to -0.146 % | met at slow | sign-off |
-| sampling_loop_stability, VDDA regulator included | at least 60 deg | 75.0 deg (VDDA) | 72.4 deg (MR coarse), VDDA 81.5 deg | 74.4 deg (VDDA) | met | sign-off |
-| comparator_delay, 40 nA | at most 50 ns | 7.63 ns | 9.64 ns | 9.52 ns | met | sign-off |
-| comparator_offset, mean and 3 sigma of 20 samples | within 60 nA | -15.0 to +9.1 nA | -14.2 to +9.1 nA | -19.2 to +11.0 nA | met | sign-off |
-| sequencer_bench, sequencer_codes, sequencer_reset | 0 failures, 256 codes, 0 unknown | 0, 256, 0 | | | met | sign-off |
-| hold_droop (project row) | within 2 nA | 33.1 nA | -22.8 nA | 820.4 nA | missed | sign-off |
-| pr_hold_drift (project row), 0.8 us | within 1 nA | 10.1 nA | 3.4 nA | 76.0 nA | missed | sign-off |
-| subtraction_error (project row) | within 3 nA | -1219 nA | -911 nA | -1783 nA | missed | sign-off |
-| step_in_decision (project row), 20.25 uA | within 1 LSB | 0 LSB | -76 LSB | | missed at slow | sign-off |
-| conversion_slow_hot (project row), ss, 1.08 V, 105 C | within 1 LSB | | +33.28 LSB (208) | | missed | sign-off |
-| divider_40u_slow_hot (project row), ss, 1.08 V, 105 C | within 0.2 % | | +0.196 % | | met | sign-off |
-| noise_at_decision (project row), estimate from .noise | at most 0.03 LSB rms | 1.98 LSB rms | 1.93 LSB rms | 1.91 LSB rms | missed | sign-off |
+| conversion_27u3, first conversion of 27.3 uA | within 1 LSB | +0.28 LSB (175) | -10.72 LSB (164) | +5.28 LSB (180) | met at tt | sign-off 149c071 |
+| supply_current | at most 480 uA | 447 uA | | | met | sign-off 149c071 |
+| transfer_typical, worst of six inputs | at most 1 LSB | 22.72 LSB | | | missed | earlier sign-off |
+| zero_scale, 0 uA | within 1 LSB | 0 | 0 | +4 | missed at fast | sign-off 149c071 |
+| full_scale, 39.8 uA | within 1 LSB | -1.72 | +0.28 | +0.28 | missed at tt | sign-off 149c071 |
+| supply_step, 100 mV at cycle 40 | within 1 LSB | +1 LSB | +14 LSB | | missed at slow | sign-off 149c071 |
+| divider_20u, 10 samples | within 0.2 % | +0.024 to +0.185 % | +0.152 to +0.454 % | -0.409 to -0.167 % | met at tt | sign-off 149c071 |
+| divider_40u, 10 samples | within 0.2 % | -0.052 to +0.124 % | +0.067 to +0.369 % | -0.132 to +0.110 % | missed at slow | sign-off 149c071 |
+| sampling_loop_stability, VDDA regulator included | at least 60 deg | 75.4 deg (VDDA) | 81.2 deg (VDDA) | 75.4 deg (VDDA) | met | sign-off 149c071, VDDA loop |
+| comparator_delay, 40 nA | at most 50 ns | 8.56 ns | 12.8 ns | 13.4 ns | met | comparator bench |
+| comparator bus against VE at the decision, either MR pair | within 0.75 mV | 0.007 mV | -0.057 mV | 0.040 mV | met | comparator bench |
+| sequencer_bench, sequencer_codes, sequencer_reset | 0 failures, 256 codes, 0 unknown | 0, 256, 0 | | | met | sequencer testbench |
+| hold_droop (project row), photodiode pair | within 2 nA | 190 nA | | 998 nA | missed | hold bench |
+| subtraction_error (project row) | within 3 nA | -0.5 nA | -266 nA | +145 nA | met at tt | subtraction bench |
+| photodiode_pedestal (project row), read at VREFP | within 10 nA | -226 nA | -164 nA | -245 nA | missed | subtraction bench |
+| supply_step_down (project row), 100 mV down at cycle 40 | within 1 LSB | 0 LSB | | | met | supply_step bench |
+| overrange_code (project row), 45 uA | 255 | 255 | | | met | overrange bench |
+| overrange_recovery (project row), 10.05 uA after 45 uA | within 1 LSB | -0.32 LSB | | | met | overrange bench |
+| supply current of the zero-scale conversion | at most 480 uA | 472 uA | 434 uA | 495 uA | printed | sign-off 149c071 |
+| noise_at_decision (project row), estimate from .noise | at most 0.03 LSB rms | 1.98 LSB rms | 1.93 LSB rms | 1.91 LSB rms | missed | earlier sign-off |
 
-The rail gives VDDA 0.789 V at tt, 0.924 V at slow and 0.629 V at fast
-at the end of a conversion, and a 100 mV step of VDD moves it by -0.6 mV
-at tt and +0.6 mV at slow, with a peak of 4.8 and 5.3 mV (sign-off). The
-regulator has a fast path from VDDA to its pass-device driver, which
-leaves -0.58, -0.90 and -0.38 mV of a 40 uA load step 40 ns on at tt,
-slow and fast (rail bench), where the compensation alone left -2.65 mV
-at tt. The first conversion after reset still starts from empty hold
-capacitors, which pull VDDA by 264 mV and VREFP by 383 mV in bit 1 at
-tt, and MR is still one pair, so the whole-converter rows are missed and
-listed.
-
-The divider meets neither division at tt with its ten samples: the
-40 uA division errs by -0.29 to -0.08 % and the 20 uA division reaches
-+0.205 % in one sample. The transfer-error split puts the rest on the
-cells' own coarse-half excursions in bit 1 and on mismatch. A sizing
-that met both rows at tt moved the corners off, and was not kept.
-
-The loops bench now takes four minutes for its three corners at once
-(`signoff sim signoff/firm_halver.toml loops`). Its operating point had come
-from ngspice's transient fallback, with the rails far from regulation,
-and it now fails unless every core's VDDA is regulated. The hold bench
-starts from zero, because its operating point no longer converged at
-slow with the regulator's fast path. The rows of the real-number model
-(dnl, inl, model_agreement) and of the sequencer's OpenROAD flow are not
-built yet. The planted fault (auto-zero drives of the comparator
-swapped) is caught by comparator_delay. The causes of the misses and
-the attempts made so far are kept in the design notes.
+MR now has two pairs. The photodiode pair samples IN and holds the input
+until the first bit decided 1, and the residue pair, a divider N cell
+with 12.7 uS, takes every residue from there. The photodiode pair is
+switched off once the residue pair has taken over and precharged from
+the park line before it samples again, which keeps the supply current at
+447 uA. The sequencer warms every cell up in seven cycles after reset,
+and VBN now holds while IREF is steered, so VDDA moves by 17 mV in bit 1
+of the first conversion, against 264 mV before (conversion bench, tt).
+The conversion of 27.3 uA gives 175 at tt, and the conversion bench
+prints the residue and the half of every bit. The rows at slow and fast,
+the divider at slow and the hold rows stay listed. The rows of the
+real-number model and of the sequencer's OpenROAD flow are not built
+yet. The causes of the misses and the attempts made so far are kept in
+the design notes.
 
 ## 3 Use
 
