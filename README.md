@@ -78,14 +78,15 @@ lists every locked row and the project's own rows.
 | comparator_delay, 40 nA | at most 50 ns | 8.56 ns | 12.8 ns | 13.4 ns | met | comparator bench |
 | comparator bus against VE at the decision, either MR pair | within 0.75 mV | 0.007 mV | -0.057 mV | 0.040 mV | met | comparator bench |
 | sequencer_bench, sequencer_codes, sequencer_reset | 0 failures, 256 codes, 0 unknown | 0, 256, 0 | | | met | sequencer testbench |
-| hold_droop (project row), photodiode pair | within 2 nA | 190 nA | | 998 nA | missed | hold bench |
+| hold_droop (project row), largest of both MR pairs | within 2 nA | 190 nA | 67.8 nA | 998 nA | missed | hold bench |
+| pr_hold_drift (project row), 0.8 us | within 1 nA | 11.1 nA | 3.5 nA | 82.4 nA | missed | hold bench |
 | subtraction_error (project row) | within 3 nA | -0.5 nA | -266 nA | +145 nA | met at tt | subtraction bench |
 | photodiode_pedestal (project row), read at VREFP | within 10 nA | -226 nA | -164 nA | -245 nA | missed | subtraction bench |
 | supply_step_down (project row), 100 mV down at cycle 40 | within 1 LSB | 0 LSB | | | met | supply_step bench |
 | overrange_code (project row), 45 uA | 255 | 255 | | | met | overrange bench |
 | overrange_recovery (project row), 10.05 uA after 45 uA | within 1 LSB | -0.32 LSB | | | met | overrange bench |
 | supply current of the zero-scale conversion | at most 480 uA | 472 uA | 434 uA | 495 uA | printed | sign-off 149c071 |
-| noise_at_decision (project row), estimate from .noise | at most 0.03 LSB rms | 1.98 LSB rms | 1.93 LSB rms | 1.91 LSB rms | missed | earlier sign-off |
+| noise_at_decision (project row), estimate from .noise | at most 0.03 LSB rms | 1.68 LSB rms | | | missed | noise bench |
 
 MR now has two pairs. The photodiode pair samples IN and holds the input
 until the first bit decided 1, and the residue pair, a divider N cell
