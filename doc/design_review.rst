@@ -170,10 +170,13 @@ V7    The comparator bus budget breaks    serious   The clamp replica pulls the 
       two rows                                      then a switch to VREFP with           each MR pair)                   0.040 mV at tt, slow
                                                     half-size dummies sets it (Design                                     and fast (comparator
                                                     notes, section 1.14)                                                  bench, each corner)
-V8    Gate tunnelling outruns the hold    serious   PMOS hold capacitors on VDDA, NMOS    hold (drift_na, pr_drift_na)    MR 33.1 nA, PR 10.1 nA
-      budgets                                       memories 1 um long with a 2 um lower                                  at tt (sign-off, hold
-                                                    half. PR's drift is a project row                                     from zero); open
-                                                    (pr_hold_drift)
+V8    Gate tunnelling outruns the hold    serious   PMOS hold capacitors on VDDA, NMOS    hold (drift_photodiode_*,       photodiode pair 190,
+      budgets                                       memories 1 um long with a 2 um lower  drift_residue_*, pr_drift_na)   67.8, 998 nA; residue
+                                                    half. PR's drift is a project row                                     pair -19 to +16, -9 to
+                                                    (pr_hold_drift). The hold bench now                                   +3, 68 to 214 nA; PR
+                                                    gives PR a bias of its own, because                                   11.1, 3.5, 82.4 nA at
+                                                    PR's first write had pulled the                                       tt, slow, fast (hold
+                                                    shared VDDA while MR sampled                                          bench); open
 V9    The budgets of section 8 did not    minor     Stack 0.946 V at ss, 1.08 V, -40 C    loops (vdda_v), divider         VDDA 0.924 V at slow
       close, and the first-cut stack                with composite N coarse memories      (error_*_na)                    (conversion); lines
       was above VDD at slow                                                                                               open
