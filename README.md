@@ -80,8 +80,8 @@ lists every locked row and the project's own rows.
 | sequencer_bench, sequencer_codes, sequencer_reset | 0 failures, 256 codes, 0 unknown | 0, 256, 0 | | | met | sequencer testbench |
 | hold_droop (project row), largest of both MR pairs | within 2 nA | 190 nA | 67.8 nA | 998 nA | missed | hold bench |
 | pr_hold_drift (project row), 0.8 us | within 1 nA | 11.1 nA | 3.5 nA | 82.4 nA | missed | hold bench |
-| subtraction_error (project row) | within 3 nA | -0.5 nA | -266 nA | +145 nA | met at tt | subtraction bench |
-| photodiode_pedestal (project row), read at VREFP | within 10 nA | -226 nA | -164 nA | -245 nA | missed | subtraction bench |
+| subtraction_error (project row) | within 3 nA | +188 nA | -279 nA | +465 nA | missed | sign-off 149c071 |
+| photodiode_pedestal (project row), read at VREFP | within 10 nA | -219 nA | -163 nA | -243 nA | missed | sign-off 149c071 |
 | supply_step_down (project row), 100 mV down at cycle 40 | within 1 LSB | 0 LSB | | | met | supply_step bench |
 | overrange_code (project row), 45 uA | 255 | 255 | | | met | overrange bench |
 | overrange_recovery (project row), 10.05 uA after 45 uA | within 1 LSB | -0.32 LSB | | | met | overrange bench |
