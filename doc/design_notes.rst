@@ -175,10 +175,11 @@ reach after three of them.
          slow (Design review, finding R7-3)
    ====  ============================================================  =====
 
-   Attempt 8 is the netlist and meets the row at tt, 175 for 174.72. Its residue after the
-   first subtraction, read on the park line, was 0.36 uA low, against
-   0.54 uA with attempt 7, and the residues of the later bits stay within
-   0.15 uA of the ideal (conversion bench, tt).
+   Attempt 8 is the netlist and meets the row at tt in the conversion
+   bench only, 175 for 174.72. Its residue after the first subtraction,
+   read on the park line, was 0.36 uA low, against 0.54 uA with attempt
+   7, and the residues of the later bits stay within 0.15 uA of the ideal
+   (conversion bench, tt).
 
 1.11 Photodiode node far from VE at cycle 0
    The IN park load is a copy of a cell in its coarse phase, a diode
@@ -395,15 +396,15 @@ reach after three of them.
    excursions leave (finding W2).
 
    On that rail, attempt 32 and its neighbours (P coarse 128u to 140u
-   with N2 and N3 at five units) met both rows at tt with ten samples.
-   The same cells at the other corners, nominal devices, gave +0.45 % at
-   40 uA at ss, 1.08 V, 105 C against +0.20 % for attempt 31, +0.25 % at
-   40 uA at slow and -0.48 % at 20 uA at fast (divider bench). A wider P
-   coarse device also lifts the P cells further above VE in the later
-   bits, which the bench does not divide yet. Attempt 32 trades the
-   corners for the typical corner on two of nine divisions, so it was
-   not kept, and both rows stay listed until the cells are levelled
-   over every division and corner.
+   with N2 and N3 at five units) stayed inside both rows at tt with ten
+   samples on the divider bench. The same cells at the other corners,
+   nominal devices, gave +0.45 % at 40 uA at ss, 1.08 V, 105 C against
+   +0.20 % for attempt 31, +0.25 % at 40 uA at slow and -0.48 % at 20 uA
+   at fast (divider bench). A wider P coarse device also lifts the P
+   cells further above VE in the later bits, which the bench does not
+   divide yet. Attempt 32 trades the corners for the typical corner on
+   two of nine divisions, so it was not kept, and both rows stay listed
+   until the cells are levelled over every division and corner.
 
 3 Input memory
 --------------
@@ -620,10 +621,11 @@ reach after three of them.
    point is 0.4, -2.9 and 4.9 mV off, because the degeneration costs 3 dB
    of DC gain. At tt the divider bench's VDDA ripple over bit 1 fell from
    4.44 to 1.62 mV, and with ten samples divider_40u moved from -0.33 to
-   -0.16 % to -0.30 to -0.08 % and divider_20u stayed met at -0.03 to
-   +0.19 % (attempt 31). The V* differences left in the split, 2 to 3 mV
-   in bit 1, come from the cells' own coarse-half excursions, with N2 and
-   N3 19 mV from VE when they sample IREF (finding W2).
+   -0.16 % to -0.30 to -0.08 % and divider_20u stayed inside the row on
+   the divider bench at -0.03 to +0.19 % (attempt 31). The V* differences
+   left in the split, 2 to 3 mV in bit 1, come from the cells' own
+   coarse-half excursions, with N2 and N3 19 mV from VE when they sample
+   IREF (finding W2).
 
 5.10 Loops bench without an operating point
    CI on the last submission ended with its spec check failed. Of the

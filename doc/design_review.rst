@@ -297,3 +297,19 @@ the 40-bit sequencer vector, the make-before-break order of the IREF
 steering at every corner, the keeper holding the diode node within
 about 3 mV of VBN, and the leakage of the new off, precharge and T
 switches at fast, 105 C.
+
+7 Results under ordinary sources
+--------------------------------
+
+One finding on the published results is kept below.
+
+====  ==================================  ========  ====================================  ==============================  ======================
+Ref   Failing case                        Severity  Fix                                   Bench or run                    Ran
+====  ==================================  ========  ====================================  ==============================  ======================
+D1    With a ramped supply, a             serious   None yet. They read missed            conversion, supply_step,        not run
+      buffered clock and its own                                                          divider
+      drivers, the converter misses
+      the conversion, supply-step and
+      divider rows that the benches
+      meet at tt
+====  ==================================  ========  ====================================  ==============================  ======================

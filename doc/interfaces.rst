@@ -133,7 +133,8 @@ Bit    Name      High during
 The drivers block turns each enable into a complementary pair of gate
 drives, ``name`` and ``name_n``. Phase 1 is CLK high and phase 2 is CLK
 low, each shortened at its start by the dead time, so a drive that is
-gated by a phase opens before any enable moves at a rising edge.
+gated by a phase opens before any enable moves at a rising edge. CLK
+has a 50 % duty cycle.
 
 =================================  =====================================================
 Drive                              Made from

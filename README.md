@@ -2,19 +2,19 @@
 
 firm-halver is an 8-bit current-input converter on IHP SG13G2 that
 digitises a monitor photodiode's current, 0 to 40 uA full scale, in 80
-cycles of a 10 MHz clock from a 1.08 to 1.32 V supply. It needs no
-matched mirror ratio. A switched-current divider of S2I (coarse then
-fine) memory cells halves a 40 uA reference once per bit, its three
-copying phases per division cancelling the mismatch of the two cells
-that share the current. A current comparator decides whether each half
-is subtracted from the residue held in the input memory, and a ninth
-division to half an LSB rounds the code. The input memory has two
-coarse-and-fine pairs, a 50 uA pair that samples the photodiode and a
-pair at the divider's densities that holds every later residue. The
-memory cells run from their own rail VDDA, which the bias block
-regulates to the top of a replica stack, so that N and P cells end their
-coarse halves at the same virtual earth VE at every corner. The analog
-blocks are hand-written SPICE on the kit's sg13_lv MOS devices,
+cycles of a 10 MHz clock of 50 % duty cycle from a 1.08 to 1.32 V
+supply. It needs no matched mirror ratio. A switched-current divider of
+S2I (coarse then fine) memory cells halves a 40 uA reference once per
+bit, its three copying phases per division cancelling the mismatch of
+the two cells that share the current. A current comparator decides
+whether each half is subtracted from the residue held in the input
+memory, and a ninth division to half an LSB rounds the code. The input
+memory has two coarse-and-fine pairs, a 50 uA pair that samples the
+photodiode and a pair at the divider's densities that holds every later
+residue. The memory cells run from their own rail VDDA, which the bias
+block regulates to the top of a replica stack, so that N and P cells end
+their coarse halves at the same virtual earth VE at every corner. The
+analog blocks are hand-written SPICE on the kit's sg13_lv MOS devices,
 thin-oxide MOS decoupling and cap_cmim capacitors. The sequencer is
 synthesisable SystemVerilog, run inside ngspice through d_cosim and
 Verilator.
@@ -66,14 +66,14 @@ lists every locked row and the project's own rows.
 
 | Row | Limit | tt | slow | fast | State | Run |
 |-----|-------|----|------|------|-------|-----|
-| conversion_27u3, first conversion of 27.3 uA | within 1 LSB | +0.28 LSB (175) | -10.72 LSB (164) | +5.28 LSB (180) | met at tt | sign-off 149c071 |
+| conversion_27u3, first conversion of 27.3 uA | within 1 LSB | +0.28 LSB (175) | -10.72 LSB (164) | +5.28 LSB (180) | missed; at tt met only with the conversion bench's sources; with a ramped supply, a buffered clock and a reference of 100 Mohm and 1 pF the first conversion fails the row | sign-off 149c071 |
 | supply_current | at most 480 uA | 447 uA | | | met | sign-off 149c071 |
 | transfer_typical, worst of six inputs | at most 1 LSB | 22.72 LSB | | | missed | earlier sign-off |
 | zero_scale, 0 uA | within 1 LSB | 0 | 0 | +4 | missed at fast | sign-off 149c071 |
 | full_scale, 39.8 uA | within 1 LSB | -1.72 | +0.28 | +0.28 | missed at tt | sign-off 149c071 |
-| supply_step, 100 mV at cycle 40 | within 1 LSB | +1 LSB | +14 LSB | | missed at slow | sign-off 149c071 |
-| divider_20u, 10 samples | within 0.2 % | +0.024 to +0.185 % | +0.152 to +0.454 % | -0.409 to -0.167 % | met at tt | sign-off 149c071 |
-| divider_40u, 10 samples | within 0.2 % | -0.052 to +0.124 % | +0.067 to +0.369 % | -0.132 to +0.110 % | missed at slow | sign-off 149c071 |
+| supply_step, 100 mV at cycle 40 | within 1 LSB | +1 LSB | +14 LSB | | missed; at tt a step within the first conversion, compared with that conversion unstepped, fails the row with those sources | sign-off 149c071 |
+| divider_20u, 10 samples | within 0.2 % | +0.024 to +0.185 % | +0.152 to +0.454 % | -0.409 to -0.167 % | missed; divider bench with ideal drives; in the converter, driven by its own drivers, both divisions fail the row at tt and the 40 uA one at fast | sign-off 149c071 |
+| divider_40u, 10 samples | within 0.2 % | -0.052 to +0.124 % | +0.067 to +0.369 % | -0.132 to +0.110 % | missed; divider bench with ideal drives; in the converter, driven by its own drivers, both divisions fail the row at tt and the 40 uA one at fast | sign-off 149c071 |
 | sampling_loop_stability, VDDA regulator included | at least 60 deg | 75.4 deg (VDDA) | 81.2 deg (VDDA) | 75.4 deg (VDDA) | met | sign-off 149c071, VDDA loop |
 | comparator_delay, 40 nA | at most 50 ns | 8.56 ns | 12.8 ns | 13.4 ns | met | comparator bench |
 | comparator bus against VE at the decision, either MR pair | within 0.75 mV | 0.007 mV | -0.057 mV | 0.040 mV | met | comparator bench |
@@ -96,9 +96,10 @@ the park line before it samples again, which keeps the supply current at
 447 uA. The sequencer warms every cell up in seven cycles after reset,
 and VBN now holds while IREF is steered, so VDDA moves by 17 mV in bit 1
 of the first conversion, against 264 mV before (conversion bench, tt).
-The conversion of 27.3 uA gives 175 at tt, and the conversion bench
-prints the residue and the half of every bit. The rows at slow and fast,
-the divider at slow and the hold rows stay listed. The rows of the
+The conversion bench gives 175 for 27.3 uA at tt, but the code is not
+within the row at tt for every ordinary source. The conversion bench
+prints the residue and the half of every bit. The conversion,
+supply-step, divider and hold rows stay listed. The rows of the
 real-number model and of the sequencer's OpenROAD flow are not built
 yet. The causes of the misses and the attempts made so far are kept in
 the design notes.
