@@ -147,8 +147,8 @@ V1    A held VREFP leaves VDD in the      serious   Cells, VREFP and the park li
       transfer after a 100 mV step                                                                                        (sign-off,
                                                                                                                           supply_step); open
 V2    A VE that follows VDD leaves the    serious   VDDA set by a replica stack (a fine   divider (excursion_*_mv,        -3.3 to +19.3 mV at tt
-      N cells about 190 mV from it at               unit on an N coarse replica at J), so vstar_*_mv)                     (divider), open
-      slow or fast                                  both cell types sit at VE
+      N cells about 190 mV from it at               unit on an N coarse replica at J),    vstar_*_mv)                     (divider), open
+      slow or fast                                  so both cell types sit at VE
 V3    One coarse NMOS cannot sit at VE    serious   MR's two pairs, the residue pair at   subtraction                     -0.3 mV on IN, -3.0 mV
       at two currents (MR at 70 and 30              the divider's densities               (photodiode_excursion_mv,       on CB at tt
       uA)                                                                                 residue_excursion_mv,           (subtraction bench,

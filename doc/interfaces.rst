@@ -136,29 +136,29 @@ low, each shortened at its start by the dead time, so a drive that is
 gated by a phase opens before any enable moves at a rising edge. CLK
 has a 50 % duty cycle.
 
-=================================  =====================================================
-Drive                              Made from
-=================================  =====================================================
-n1_c, n23_c, pr_c                  s_X and phase 1 (coarse, reference and sink-gate switches)
-n1_f, n23_f, pr_f                  s_X and phase 2 (fine switch)
-p4_c                               s_p4 and phase 1 (P4's reference and sink-gate switches)
-p4_cd, p4_fd                       s_p4, d_p4 and phase 1 or 2 (P4's gate switches on DB)
-p4_cc, p4_fc                       s_p4, c_p4 and phase 1 or 2 (P4's gate switches on CB)
-mr_c                               s_mri_c and either phase (photodiode pair's reference switch)
-mr_ci, mr_fi                       s_mri_c or s_mri_f and either phase (its gate switches on IN)
-ms_c, ms_cc, ms_fc                 s_ms and phase 1 or 2 (residue pair's reference and CB switches)
-n1_d n2_d n3_d p4_d pr_d           d_X, closes at once, opens 2 to 5 ns after the enable falls
-mr_cb ms_cb pr_cb p4_cb mr_in      c_X and i_mr, likewise
-trk                                bias tracks IREF: opens at once when d_iref rises,
-                                   closes 2 to 5 ns after it falls
-iref_d                             d_iref, closes and opens 2 to 5 ns late (after trk opens)
-iref_b                             not d_iref, closes at once, opens about 6 ns late
-                                   (make before break on IREF)
-n1_k n2_k n3_k p4_k pr_k mr_k ms_k k_X, closes at once, opens at once
-in_k db_k mr_o mr_p ms_p           k_in, k_db, o_mr, p_mr, p_ms, likewise
-az                                 az and either phase (opens at the edge that ends j = 4)
-cl                                 az, opens 2 to 5 ns after the enable falls
-=================================  =====================================================
+==================================  =====================================================
+Drive                               Made from
+==================================  =====================================================
+n1_c, n23_c, pr_c                   s_X and phase 1 (coarse, reference and sink-gate switches)
+n1_f, n23_f, pr_f                   s_X and phase 2 (fine switch)
+p4_c                                s_p4 and phase 1 (P4's reference and sink-gate switches)
+p4_cd, p4_fd                        s_p4, d_p4 and phase 1 or 2 (P4's gate switches on DB)
+p4_cc, p4_fc                        s_p4, c_p4 and phase 1 or 2 (P4's gate switches on CB)
+mr_c                                s_mri_c and either phase (photodiode pair's reference switch)
+mr_ci, mr_fi                        s_mri_c or s_mri_f and either phase (its gate switches on IN)
+ms_c, ms_cc, ms_fc                  s_ms and phase 1 or 2 (residue pair's reference and CB switches)
+n1_d n2_d n3_d p4_d pr_d            d_X, closes at once, opens 2 to 5 ns after the enable falls
+mr_cb ms_cb pr_cb p4_cb mr_in       c_X and i_mr, likewise
+trk                                 bias tracks IREF: opens at once when d_iref rises,
+                                    closes 2 to 5 ns after it falls
+iref_d                              d_iref, closes and opens 2 to 5 ns late (after trk opens)
+iref_b                              not d_iref, closes at once, opens about 6 ns late
+                                    (make before break on IREF)
+n1_k n2_k n3_k p4_k pr_k mr_k ms_k  k_X, closes at once, opens at once
+in_k db_k mr_o mr_p ms_p            k_in, k_db, o_mr, p_mr, p_ms, likewise
+az                                  az and either phase (opens at the edge that ends j = 4)
+cl                                  az, opens 2 to 5 ns after the enable falls
+==================================  =====================================================
 
 5 Block ports
 -------------
